@@ -1,0 +1,41 @@
+# cruisefilter build, simulation and sign-off
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+
+CONFIG := signoff/cruisefilter.toml
+LEAVES := cf_opamp cf_rcnet cf_c1bank cf_c2bank
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists sim test check signoff sleep-branches clean
+
+all: netlists syn
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
+	scripts/netlist.sh $< build/netlist
+
+include mk/seq.mk
+
+# whole macro at the typical corner
+sim: all
+	for bench in function wake active; do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+test: all test-seq
+	python3 tests/measure_tests.py
+
+signoff: all
+	signoff run $(CONFIG)
+
+check: test signoff
+
+# op-amp asleep at the fast corner, branch by branch (recorded in doc/)
+sleep-branches: all
+	signoff sim $(CONFIG) opamp_sleep --corner fast
+
+clean:
+	rm -rf build

@@ -1,0 +1,17 @@
+cruisefilter active supply current, reference included
+.param code=3 vin_dc=0 vin_peak=0 fin=200k ten=20n
+.include spice/cf_filter.spice
+.include spice/cruisefilter.spice
+.include benches/inc/drive.inc
+.include benches/inc/macro.inc
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+tran 1n 1.8u
+meas tran active_vdd avg i(vsup) from=1.5u to=1.8u
+meas tran active_ref avg i(viref) from=1.5u to=1.8u
+let ivdd_ma = (-active_vdd + active_ref)*1e3
+echo "ivdd_ma = $&ivdd_ma"
+.endc
+.end

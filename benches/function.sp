@@ -1,0 +1,29 @@
+cruisefilter passband gain after wake-up
+* The 200 kHz tone runs from the start, and the gain is read over one whole
+* period once ready has risen.
+.param code=3 vin_dc=0 vin_peak=0.2 fin=200k ten=100n
+.include spice/cf_filter.spice
+.include spice/cruisefilter.spice
+.include benches/inc/drive.inc
+.include benches/inc/macro.inc
+.include benches/inc/twin.inc
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set trim_outp = toutp
+set trim_outn = toutn
+.endc
+.include benches/inc/trim_search.inc
+.control
+alter vtwin dc=0
+set hd3_freq = 200k
+tran 2n 7.5u 2.5u 2n
+.endc
+.include benches/inc/hd3.inc
+.control
+let gain_db = db(hd3_a1/0.2)
+echo "gain_db = $&gain_db"
+meas tran ready_end find v(ready) at=7.5u
+.endc
+.end

@@ -1,0 +1,45 @@
+* Trim search at 27 C and 1.2 V, then back to the corner
+* Needs .param code, a vdd node fed from {vdd}, and trim_outp/trim_outn set
+* to the output nodes of the filter that is searched.
+btrim_temp trim_temp 0 v=temper
+rtrim_temp trim_temp 0 1meg
+
+.control
+op
+set trim_temp_corner = $&v(trim_temp)
+set trim_vdd_corner = $&v(vdd)
+set trim_best = -1
+set trim_best_err = 1e30
+set trim_code = 0
+
+repeat 8
+  alterparam code=$trim_code
+  alterparam vdd=1.2
+  reset
+  option temp=27
+  ac dec 50 10k 10meg
+  let trim_db = db(v($trim_outp) - v($trim_outn))
+  let trim_f3 = 0
+  meas ac trim_g0 find trim_db at=10k
+  let trim_level = trim_g0 - 3
+  meas ac trim_f3 when trim_db=$&trim_level fall=1
+  if trim_f3 <= 0
+    echo "trim search: no -3 dB point at code $trim_code"
+    quit 1
+  end
+  echo "trim code $trim_code f3db_hz $&trim_f3"
+  let trim_err = abs(trim_f3 - 2e6)
+  if trim_err < $trim_best_err
+    set trim_best = $trim_code
+    set trim_best_err = $&trim_err
+  end
+  let trim_next = $trim_code + 1
+  set trim_code = $&trim_next
+end
+
+alterparam code=$trim_best
+alterparam vdd=$trim_vdd_corner
+reset
+option temp=$trim_temp_corner
+echo "trim_code = $trim_best"
+.endc

@@ -1,0 +1,27 @@
+cruisefilter wake-up from enable to ready
+.param code=3 vin_dc=0.3 vin_peak=0 fin=200k ten=100n
+.include spice/cf_filter.spice
+.include spice/cruisefilter.spice
+.include benches/inc/drive.inc
+.include benches/inc/macro.inc
+.include benches/inc/twin.inc
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set trim_outp = toutp
+set trim_outn = toutn
+.endc
+.include benches/inc/trim_search.inc
+.control
+alter vtwin dc=0
+tran 1n 3.5u
+.endc
+.include benches/inc/wake.inc
+.control
+echo "ready_us = $&wake_ready_us"
+echo "error_pct = $&wake_error_pct"
+echo "error_dm_pct = $&wake_dm_pct"
+echo "error_cm_pct = $&wake_cm_pct"
+.endc
+.end

@@ -1,0 +1,77 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and again later from the
+specification and the plan alone. The reviewers worked concrete cases by
+hand and reported faults with a failing case each. The table keeps each case
+that held for the plan, its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 1.14 V and -20 C (and at tt) a CMFB on the first-stage loads
+       leaves a second stable state with both outputs near VDD, the summing
+       nodes near 0.8 V and the input pair starved. It is entered at wake-up
+       when the second-stage sources lift the outputs first.
+     - serious
+     - The CMFB drives the second-stage PMOS sources, so a high output common
+       mode always pulls the outputs down. The first stage sets its own common
+       mode through resistors into its load gates.
+     - startup bench (both outputs from VDD and from VSS, every corner), wake
+       bench
+   * - R2
+     - With the CMFB sense resistors on the op-amp's output ports, an in-phase
+       probe there opens only the network's common-mode path and pm_cm
+       measures the wrong loop.
+     - serious
+     - The sense resistors have their own ports (senp, senn), and the probe
+       pair sits between the op-amp outputs and everything they drive.
+     - stability bench, which prints the common-mode loop gain at 10 kHz
+       (it must pass 40 dB)
+   * - R3
+     - Asleep at ff, 1.26 V and 85 C the long LV devices leak through the tail,
+       the second-stage sources and the bias branches, well above the 0.2 uA
+       analog share.
+     - serious
+     - Every sleep path from VDD to VSS passes through an off thick-oxide
+       device or two stacked off devices, with a thick-oxide footer under the
+       op-amp.
+     - idle bench at the fast corner, and ``make sleep-branches`` (cf_opamp
+       asleep at fast, branch by branch)
+   * - R4
+     - Running the clock only while the sequencer counts deadlocks, and a
+       flop, clock gate or buffer on the free-running clock draws 0.7 to
+       1.6 uA at 40 MHz.
+     - serious
+     - The first cell on clk is a NAND2 driven by raw en. The synchroniser and
+       a count-enabled clock gate sit behind it.
+     - idle bench on the synthesised netlist with the clock running, and the
+       cf_seq test with en rising at eight phases of clk
+   * - R5
+     - In sleep each released output rests at its own side's input, so the
+       wake-up settling starts from 200% and leaves no margin after the
+       common-mode reset.
+     - moderate
+     - cmrst shorts the outputs to each other and the summing nodes to each
+       other, and ready moves to cycle 54 (1.35 us).
+     - wake bench at every corner
+   * - R6
+     - An en low pulse shorter than the flops' reset width can clear the
+       enable flop and leave ready high with the bias off.
+     - moderate
+     - ready and enable are gated by en at the outputs, and a state with ready
+       high and the bias off restarts the sequence.
+     - cf_seq test with en low pulses of 0.2 to 3 ns
+   * - R7
+     - With the op-amp at its floors (60 dB, 40 MHz) the loop gain at 200 kHz
+       is 39.7 dB, since the feedback factor there is 0.49.
+     - moderate
+     - The GBW floor is 45 MHz.
+     - stability bench (loop gain at 200 kHz), hd3 bench
