@@ -8,7 +8,7 @@ CONFIG := signoff/cruisefilter.toml
 LEAVES := cf_opamp cf_rcnet cf_c1bank cf_c2bank
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists sim test check signoff sleep-branches clean
+.PHONY: all netlists sim test check signoff sleep-branches opamp-schematic clean
 
 all: netlists syn
 
@@ -27,6 +27,12 @@ sim: all
 
 test: all test-seq
 	python3 tests/measure_tests.py
+	python3 scripts/opamp_schematic.py build/cf_opamp.sch
+	diff -q build/cf_opamp.sch xschem/cf_opamp.sch
+
+# the op-amp schematic is typed out from the device table in the script
+opamp-schematic:
+	python3 scripts/opamp_schematic.py xschem/cf_opamp.sch
 
 signoff: all
 	signoff run $(CONFIG)

@@ -4,7 +4,7 @@ cruisefilter active supply current, reference included
 .include spice/cruisefilter.spice
 .include benches/inc/drive.inc
 .include benches/inc/macro.inc
-.options method=gear reltol=1e-4
+.options abstol=1e-10 chgtol=1e-15 vntol=1e-5
 
 .control
 set num_threads=1

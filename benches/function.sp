@@ -6,8 +6,8 @@ cruisefilter passband gain after wake-up
 .include spice/cruisefilter.spice
 .include benches/inc/drive.inc
 .include benches/inc/macro.inc
+.options abstol=1e-10 chgtol=1e-15 vntol=1e-5
 .include benches/inc/twin.inc
-.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
@@ -18,12 +18,12 @@ set trim_outn = toutn
 .control
 alter vtwin dc=0
 set hd3_freq = 200k
-tran 2n 7.5u 2.5u 2n
+tran 2n 6.6u 1.6u 2n
 .endc
 .include benches/inc/hd3.inc
 .control
 let gain_db = db(hd3_a1/0.2)
 echo "gain_db = $&gain_db"
-meas tran ready_end find v(ready) at=7.5u
+meas tran ready_end find v(ready) at=6.6u
 .endc
 .end

@@ -4,7 +4,6 @@ cruisefilter power-down current with the clock running
 .include spice/cruisefilter.spice
 .include benches/inc/drive.inc
 .include benches/inc/macro.inc
-.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

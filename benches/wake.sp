@@ -4,8 +4,8 @@ cruisefilter wake-up from enable to ready
 .include spice/cruisefilter.spice
 .include benches/inc/drive.inc
 .include benches/inc/macro.inc
+.options abstol=1e-10 chgtol=1e-15 vntol=1e-5
 .include benches/inc/twin.inc
-.options method=gear reltol=1e-4
 
 .control
 set num_threads=1

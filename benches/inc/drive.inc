@@ -6,8 +6,8 @@ vsup vdd 0 {vdd}
 
 * input
 vcm srccm 0 0.45
-vsrcp srcp srccm dc {vin_dc/2} ac 0.5 sin(0 {vin_peak/2} {fin})
-vsrcn srcn srccm dc {-vin_dc/2} ac 0.5 180 sin(0 {-vin_peak/2} {fin})
+vsrcp srcp srccm dc {vin_dc/2} ac 0.5 sin({vin_dc/2} {vin_peak/2} {fin})
+vsrcn srcn srccm dc {-vin_dc/2} ac 0.5 180 sin({-vin_dc/2} {-vin_peak/2} {fin})
 rsrcp srcp inp 1k
 rsrcn srcn inn 1k
 
