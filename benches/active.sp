@@ -1,5 +1,5 @@
 cruisefilter active supply current, reference included
-.param code=3 vin_dc=0 vin_peak=0 fin=200k ten=20n
+.param code=3 vin_dc=0 vin_peak=0 fin=200k ten=300n
 .include spice/cf_filter.spice
 .include spice/cruisefilter.spice
 .include benches/inc/drive.inc
@@ -8,9 +8,9 @@ cruisefilter active supply current, reference included
 
 .control
 set num_threads=1
-tran 1n 1.8u
-meas tran active_vdd avg i(vsup) from=1.5u to=1.8u
-meas tran active_ref avg i(viref) from=1.5u to=1.8u
+tran 1n 2u uic
+meas tran active_vdd avg i(vsup) from=1.7u to=2u
+meas tran active_ref avg i(viref) from=1.7u to=2u
 let ivdd_ma = (-active_vdd + active_ref)*1e3
 echo "ivdd_ma = $&ivdd_ma"
 .endc

@@ -1,7 +1,7 @@
 cruisefilter passband gain after wake-up
 * The 200 kHz tone runs from the start, and the gain is read over one whole
 * period once ready has risen.
-.param code=3 vin_dc=0 vin_peak=0.2 fin=200k ten=100n
+.param code=3 vin_dc=0 vin_peak=0.2 fin=200k ten=300n
 .include spice/cf_filter.spice
 .include spice/cruisefilter.spice
 .include benches/inc/drive.inc
@@ -16,14 +16,13 @@ set trim_outn = toutn
 .endc
 .include benches/inc/trim_search.inc
 .control
-alter vtwin dc=0
 set hd3_freq = 200k
-tran 2n 6.6u 1.6u 2n
+tran 2n 6.8u 1.8u 2n uic
+meas tran ready_at_end find v(ready) at=6.8u
 .endc
 .include benches/inc/hd3.inc
 .control
 let gain_db = db(hd3_a1/0.2)
 echo "gain_db = $&gain_db"
-meas tran ready_end find v(ready) at=6.6u
 .endc
 .end

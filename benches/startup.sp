@@ -1,12 +1,6 @@
 cruisefilter common-mode start-up from either rail
 .param code=3 vin_dc=0 vin_peak=0 fin=200k vstart=1.2
-.include spice/cf_filter.spice
-.include benches/inc/drive.inc
-xdut vdd 0 inp inn outp outn iref en cmrst t0 t1 t2 cf_filter
-ven endrv 0 {vdd}
-ren endrv en 200
-vrst rstdrv 0 0
-rrst rstdrv cmrst 200
+.include benches/inc/filter.inc
 .ic v(outp)={vstart} v(outn)={vstart}
 .options method=gear
 

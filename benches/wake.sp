@@ -1,5 +1,5 @@
 cruisefilter wake-up from enable to ready
-.param code=3 vin_dc=0.3 vin_peak=0 fin=200k ten=100n
+.param code=3 vin_dc=0.3 vin_peak=0 fin=200k ten=300n
 .include spice/cf_filter.spice
 .include spice/cruisefilter.spice
 .include benches/inc/drive.inc
@@ -14,8 +14,7 @@ set trim_outn = toutn
 .endc
 .include benches/inc/trim_search.inc
 .control
-alter vtwin dc=0
-tran 1n 3.5u
+tran 1n 3.7u uic
 .endc
 .include benches/inc/wake.inc
 .control
@@ -23,5 +22,7 @@ echo "ready_us = $&wake_ready_us"
 echo "error_pct = $&wake_error_pct"
 echo "error_dm_pct = $&wake_dm_pct"
 echo "error_cm_pct = $&wake_cm_pct"
+set wr_singlescale
+wrdata wake.txt v(en) v(ready) v(outp) v(outn)
 .endc
 .end

@@ -75,3 +75,31 @@ that held for the plan, its fix and the test or run that covers it.
      - moderate
      - The GBW floor is 45 MHz.
      - stability bench (loop gain at 200 kHz), hd3 bench
+   * - C1
+     - The first stage's own common-mode loop (sense resistors into the load
+       gates) is a second CM loop that the probe at the op-amp outputs never
+       opens, and it was expected to cross near 5 MHz with 10 to 20 degrees.
+     - serious
+     - The loop is brought out on its own ports (stage1cm, loadgate), its
+       sense resistors are bridged by 1.2 pF, and pm_cm is the smaller of the
+       CMFB loop and this loop. It measures 86 to 88 degrees at 6.5 to
+       8 MHz, so the case did not hold for the circuit as built.
+     - stability bench (pm_stage1_deg, pm_cm_deg)
+   * - C2
+     - The stock flow buffers the clk input port, since the clock is defined
+       at the first gate's output. A buffer on the free-running clock draws
+       about 1 uA at 40 MHz, which the idle bench on the synthesised netlist
+       never sees.
+     - serious
+     - The flow script must turn off input buffering on clk, and the idle
+       bench must use the routed netlist of cf_seq once it exists.
+     - not built yet, listed on signoff/pending with the flow
+   * - C3
+     - The flops start in any state at power-up. With en tied high, ready can
+       rise at once with the bias off and an unsampled trim code.
+     - moderate
+     - en must be held low until vdd is valid and for at least 10 ns after,
+       as the ports table of the datasheet states. cf_seq also restarts from
+       any state that disagrees with its count within one clock, but a state
+       near the end of the count can still raise ready early.
+     - cf_seq test over all 1024 states of its flops with en high

@@ -1,6 +1,6 @@
 * Twin filter for the trim search of a macro bench
 * It shares the source, the reference diode and the trim pins, and has its own
-* supply, which the bench turns off once the code is found.
+* supply, and stays powered through the transient.
 vtwin vddtwin 0 {vdd}
 xtwin vddtwin 0 tinp tinn toutp toutn tiref vddtwin 0 t0 t1 t2 cf_filter
 rtwinp srcp tinp 1k

@@ -1,0 +1,150 @@
+cruisefilter datasheet
+======================
+
+cruisefilter is a fully differential second-order Butterworth low-pass filter
+for the channel of a low-power receiver, on IHP SG13G2 at 1.2 V. It has a
+2 MHz cutoff and 0 dB of passband gain. One Rauch (multiple-feedback) biquad of
+rppd resistors and cap_cmim capacitors sits around one fully differential
+two-stage Miller op-amp, and a 3-bit capacitor trim takes out the process
+spread. A small sequencer wakes the filter from power-down in 1.35 us. The main
+figure is the integrated output noise over the channel.
+
+Every figure here comes from the schematic (no layout is drawn yet) and names
+the bench of ``signoff/cruisefilter.toml`` that made it. The run is
+``signoff run signoff/cruisefilter.toml`` on the commit that carries this
+page. The corners are tt (1.2 V, 27 C), slow (ss, rppd and cap_cmim wcs,
+1.14 V, -20 C) and fast (ff, bcs, 1.26 V, 85 C).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - in
+     - Differential input, 0.45 V common mode, driven through 1 kohm per side
+   * - outp, outn
+     - out
+     - Differential output, 0.45 V common mode, for a 2 pF sampling capacitor
+       per side
+   * - en
+     - in
+     - Enable, high is active, asynchronous to clk. Must be held low until
+       vdd is valid and for at least 10 ns after.
+   * - trim0, trim1, trim2
+     - in
+     - Capacitor trim code, sampled while en is low and held from the bias
+       release
+   * - clk
+     - in
+     - 40 MHz clock, which may run during power-down
+   * - iref
+     - in
+     - 10 uA reference current sunk by the macro, sourced from VDD outside.
+       The pin sits at 0.6 to 0.85 V, so the source needs 0.3 V of headroom
+       at slow.
+   * - ready
+     - out
+     - High once the output has settled after wake-up
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal, 1.14 to 1.26 V
+
+The flops of the sequencer start in any state at power-up. With en held low
+they are cleared. A part powered up with en already high can raise ready
+without the bias sequence and with an unsampled trim code, which is why en
+must stay low until the supply is valid.
+
+Filter
+------
+
+The half circuit has R1 from the input to node A, R2 from A to the opposite
+output, R3 from A to the summing node, C1 at A and C2 from the summing node to
+the opposite output. The gain is R2/R1 and w0^2 = 1/(R2 R3 C1 C2). The cmref
+divider (100 kohm per side from the input pins) loads the 1 kohm source by
+1%, so C1/C2 is 4.02 rather than 4 and R3/R2 is 0.497.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Device
+     - Value at tt
+   * - R1
+     - rppd 2/78.295 um
+     - 10.153 kohm on chip, plus the 1 kohm source
+   * - R2
+     - rppd 2/86.815 um
+     - 11.254 kohm
+   * - R3
+     - rppd 2/43.055 um
+     - 5.599 kohm
+   * - C1 (between A+ and A-)
+     - 8.01 pF fixed, 1.31 pF units to vss per side
+     - 10.05 pF at nominal
+   * - C2 (per side)
+     - 4.00 pF fixed, 0.325 pF units
+     - 5.00 pF at nominal
+
+Trim procedure
+--------------
+
+The trim scales C1 and C2 together as C(code) = C(nominal) (0.80 + 0.065 code),
+so Q holds and only w0 moves. The procedure runs the filter at 27 C and 1.2 V
+at the part's process, measures the -3 dB frequency at each of the eight
+codes, and keeps the code whose cutoff is nearest 2.0 MHz. The code is then
+held over supply and temperature. Every bench whose figure depends on the
+capacitors runs this search first (``benches/inc/trim_search.inc``).
+
+Op-amp
+------
+
+The input pair is 640/1.25 um PMOS on a 250 uA tail, with 80/4 um NMOS loads,
+so the loads' flicker noise is referred to the input by the square of the
+length ratio. The first stage sets its own output common mode with 150 kohm
+rppd into the load gates. The second stage is NMOS common source with PMOS
+sources whose gate is driven by the CMFB, so a high output common mode always
+pulls the outputs down. The Miller capacitors are 4.4 pF with 780 ohm nulling
+resistors. In power-down the reference switch opens, the gates are clamped,
+and the outputs are released, so the network rests at the input common mode.
+
+Results
+-------
+
+RESULTS_TABLE
+
+Noise by device
+---------------
+
+NOISE_TABLE
+
+Wake-up timing
+--------------
+
+The sequencer counts falling edges of clk once en has passed its two-stage
+synchroniser. Times are from en at half supply, from the wake bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle of 25 ns
+     - Event
+   * - 2
+     - enable high, the bias is released
+   * - 14
+     - cmrst low, the output and summing-node shorts open
+   * - 54
+     - ready high, 1.34 us after en
+
+While cmrst is high the outputs are shorted to each other, and so are the
+summing nodes, so the settling after the release starts near the final common
+mode instead of from 200%.
+
+Area
+----
+
+No layout is drawn yet, so no area is given.

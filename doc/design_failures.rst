@@ -1,0 +1,153 @@
+Design failures
+===============
+
+Each entry is a first attempt that failed during the first cut, with what
+caused it and what fixed it. Figures are from schematic runs in ngspice at
+the corner named.
+
+Filter gain short with the planned R1
+-------------------------------------
+
+R1 was first set to R2 less the 1 kohm source. The cmref divider (two 100 kohm
+rppd) loads the input pins, so the source looks like 0.990 kohm behind a loss
+of 0.990, and the passband gain came out at -0.09 dB. With C1/C2 held at 4 no
+real R2 restores the gain at Q = 0.707. We moved C1/C2 to 4.02, set R3/R2 to
+k/(1 + k) with k = 0.990, and R1 to k R2 less 0.99 kohm. The gain is now within
+0.001 dB at tt with an ideal op-amp.
+
+C2 trim switch weaker than sized
+--------------------------------
+
+The C2 switch was sized from a sweep of a 10 um device (2.83 kohm um at
+0.45 V, ss, -20 C). At 2 um fingers the narrow-width effect raises this to
+3.73 kohm um, which put the switch pole at 263 MHz. Fingers of 3 um bring the
+switch to 1.17 kohm and the pole to about 400 MHz at ss.
+
+Trim inverters leaking in sleep
+-------------------------------
+
+Thin-oxide inverters for the bank gate signals leaked 1.5 nA each at ff and
+85 C, about 14 nA for the nine in the filter. Thick-oxide inverters of
+minimum size leak 0.02 nA each.
+
+Footer under the whole op-amp ground
+------------------------------------
+
+With the thick-oxide footer under every NMOS, the second stage's current
+through the footer's 12 ohm formed a positive loop with the first-stage
+common mode (return ratio -28 at DC). The footer now serves only the bias and
+the CMFB (60 uA, 3 mV). An LV PMOS header of 400/0.13 um feeds every PMOS, so
+each sleep path still meets two off devices in series or the thick-oxide
+footer. The header leaks enough that its rail sits only 10 mV below vdd at ff,
+so in practice the tail and output-source leakage set the 0.11 uA of the
+op-amp asleep at ff.
+
+Sleeping op-amp leaking into the outputs
+----------------------------------------
+
+With the footer alone, the floating internal ground rose to 0.461 V, above the
+outputs at 0.451 V. The tail leakage then flowed through the second stage into
+the network, and the output PMOS leaked into it as well. The header above
+removes the PMOS path.
+
+CMFB loop with 18 degrees of margin
+-----------------------------------
+
+An RC from pgate2 to vdd as the CMFB integrator placed its zero at 16 MHz and
+gave 18 degrees. Small common-mode Miller capacitors from pgate2 to each
+output (0.38 pF, which cancel for the differential signal), 0.6 pF across the
+sense resistors and a 2.4 pF capacitor across the 26 kohm error-pair
+degeneration bring the CM loop to about 66 degrees at 9 MHz.
+
+First-stage sense capacitors too large
+--------------------------------------
+
+3.75 pF across each first-stage sense resistor loaded the first-stage outputs
+differentially, which cut the GBW to 42.6 MHz and the differential margin to
+48.7 degrees. 1.2 pF keeps that loop above 5 MHz with 86 degrees.
+
+Op-amp gain short of 60 dB
+--------------------------
+
+NMOS output resistance is low in this PDK (31 to 38 kohm for the 125 uA loads
+even at 8 um), and the gain was 58.5 dB at tt and 56.9 dB at ff. A
+cross-coupled pair of 2.4/4 um NMOS on the first-stage outputs adds 6 to
+7.5 dB.
+
+Flicker corner above 100 kHz
+----------------------------
+
+A 400/1 um input pair gave a flicker corner of 112 kHz in .noise. The pair is
+now 640/1.25 um (corner 60 to 79 kHz over the corners).
+
+Slow start-up tail at ss
+------------------------
+
+300 kohm output sense resistors against the 0.13 pF gate of the CMFB pair held
+back 7% of the step with a 195 ns time constant, and the load gates recharged
+slowly through 300 kohm. The sense resistors are now 100 kohm and the
+first-stage sense resistors 150 kohm.
+
+Bias deadlock at wake
+---------------------
+
+A wide-swing cascode bias took ncas from pbias while pbias needed ncas, and it
+stayed off at wake at tt. A plain cascode diode stack replaced it. NMOS iref
+switches then starved iref, since their sources sat near 0.6 V (the pin rose
+to 1.15 V), so the switches are PMOS.
+
+Sequencer sleep current above its share
+---------------------------------------
+
+The plan gave the logic 0.2 uA in sleep, counting the clock energy only. At ff
+and 85 C the 52 cells of cf_seq leak 0.40 uA with the clock running (flops
+19 nA each, latches 16 nA, the clock gate 17 nA). The running clock costs only
+about 4 nA, since the first cell is a NAND2 with en. No logic change recovers
+this, and the macro stays inside the specification's 1 uA (0.52 uA at fast in
+the idle bench). A supply cut for the sequencer is the way down if the margin
+is needed.
+
+Icarus and the kit's cell models
+--------------------------------
+
+Icarus stops at the specify blocks of the kit's Verilog cells (ifnone on edge
+paths). The test copies the models without their specify blocks, which hold
+only zero delays. Icarus 13 also reported ``$isunknown`` as true for a known
+concatenation of variables and nets, so the testbench tests for unknowns with
+a reduction XOR.
+
+Source offset lost in transients
+--------------------------------
+
+The bench source gave its DC value in the operating point but dropped it in
+the transient, because a SIN source takes its offset from its own first
+argument. The wake bench then saw no differential input. The offset now sits
+in the SIN term.
+
+Macro transients stopping with timestep too small
+-------------------------------------------------
+
+The macro benches (cf_seq as kit-cell transistors with a 40 MHz clock, and the
+filter) stopped at 0.2 to 1.4 us with 'timestep too small' at the input or
+reference nodes, with trapezoidal and with gear integration, and with or
+without a maximum step. ``abstol=1e-10 chgtol=1e-15 vntol=1e-5`` on those
+benches lets them finish. The idle bench keeps the default tolerances,
+because it reads currents of a few hundred nA.
+
+Kit cells missing from the sequencer netlist
+--------------------------------------------
+
+signoff supplies the kit's cell netlist to a deck that instantiates kit cells,
+not to a netlist that it includes as it is. The synthesised cf_seq netlist
+therefore includes the kit's cell file itself.
+
+Operating point of the sleeping macro at slow
+---------------------------------------------
+
+At ss, 1.14 V and -20 C the operating point of the whole macro asleep (the
+kit-cell sequencer and the filter) failed in gmin stepping, source stepping
+and the transient start, with the twin filter for the trim search powered or
+not. The macro benches now start their transient from zero (uic), so the
+supply steps up at t = 0 with en low and en rises 300 ns later. The wake
+figures at slow were the same with en at 100 ns and at 300 ns (ready 1.342 us,
+error 0.044% and 0.046%).

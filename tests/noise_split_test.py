@@ -1,0 +1,36 @@
+#!/usr/bin/env python3
+"""Known answers for scripts/noise_split.py."""
+import sys
+from pathlib import Path
+
+root = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(root / "scripts"))
+from noise_split import split  # noqa: E402
+
+cases = root / "tests" / "cases"
+passed = failed = 0
+
+
+def check(name, condition):
+    global passed, failed
+    print(f"{'PASS' if condition else 'FAIL'} {name}")
+    passed += bool(condition)
+    failed += not condition
+
+
+# shares from the sources, never from the device totals
+total, shares = split((cases / "noise_split_known.log").read_text().splitlines())
+check("known total", abs(total - 5e-6) < 1e-12)
+check("resistor share", abs(shares["n.xdut.xa.nr1"] - 3e-6) < 1e-12)
+check("transistor share", abs(shares["n.xdut.xm1.nsg13_lv_pmos"] - 4e-6) < 1e-12)
+check("two devices only", len(shares) == 2)
+
+for bad in ("noise_split_short.log", "noise_split_no_total.log"):
+    try:
+        split((cases / bad).read_text().splitlines())
+        check(f"{bad} must fail", False)
+    except ValueError:
+        check(f"{bad} must fail", True)
+
+print(f"{passed} passed, {failed} failed")
+sys.exit(1 if failed else 0)
