@@ -99,13 +99,13 @@ to 1.15 V), so the switches are PMOS.
 Sequencer sleep current above its share
 ---------------------------------------
 
-The plan gave the logic 0.2 uA in sleep, counting the clock energy only. At ff
-and 85 C the 52 cells of cf_seq leak 0.40 uA with the clock running (flops
-19 nA each, latches 16 nA, the clock gate 17 nA). The running clock costs only
-about 4 nA, since the first cell is a NAND2 with en. No logic change recovers
-this, and the macro stays inside the specification's 1 uA (0.52 uA at fast in
-the idle bench). A supply cut for the sequencer is the way down if the margin
-is needed.
+The power budget gave the logic 0.2 uA in sleep, counting clock energy only.
+At ff and 85 C the 52 cells of cf_seq leak 0.40 uA with the clock running
+(flops 19 nA each, latches 16 nA, the clock gate 17 nA). The running clock
+costs only about 4 nA, since the first cell is a NAND2 with en. No logic
+change recovers this, and the macro stays inside the specification's 1 uA
+(0.52 uA at fast in the idle bench). A supply cut for the sequencer is the way
+down if the margin is needed.
 
 Icarus and the kit's cell models
 --------------------------------

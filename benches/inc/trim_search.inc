@@ -1,13 +1,12 @@
 * Trim search at 27 C and 1.2 V, then back to the corner
-* Needs .param code, a vdd node fed from {vdd}, and trim_outp/trim_outn set
-* to the output nodes of the filter that is searched.
-btrim_temp trim_temp 0 v=temper
-rtrim_temp trim_temp 0 1meg
-
+* Needs .param code, the supply source vsup fed from {vdd}, and trim_outp and
+* trim_outn set to the output nodes of the filter that is searched. The corner
+* is read from the deck, not from an operating point, because the sleeping
+* macro's operating point can fail at slow.
 .control
-op
-set trim_temp_corner = $&v(trim_temp)
-set trim_vdd_corner = $&v(vdd)
+set trim_temp_corner = $temp
+let trim_vdd_now = @vsup[dc]
+set trim_vdd_corner = $&trim_vdd_now
 set trim_best = -1
 set trim_best_err = 1e30
 set trim_code = 0

@@ -4,6 +4,8 @@ trim search where the nearest code lies above 2 MHz
 .param code=4 vin_dc=0 vdd=1.14 c0=98p
 .temp -20
 vsup vdd 0 {vdd}
+btemp circuit_temp 0 v=temper
+rtemp circuit_temp 0 1meg
 vin inp 0 dc 0 ac 0.5
 ein inn 0 inp 0 -1
 rp inp outp 1k
@@ -18,7 +20,7 @@ set trim_outn = outn
 .include benches/inc/trim_search.inc
 .control
 op
-echo "restored_temp = $&v(trim_temp)"
+echo "restored_temp = $&v(circuit_temp)"
 echo "restored_vdd = $&v(vdd)"
 .endc
 .end

@@ -4,6 +4,8 @@ trim search on a differential RC with known corners
 .param code=7 vdd=1.26 c0=90p
 .temp 85
 vsup vdd 0 {vdd}
+btemp circuit_temp 0 v=temper
+rtemp circuit_temp 0 1meg
 vin inp 0 dc 0 ac 0.5
 ein inn 0 inp 0 -1
 rp inp outp 1k
@@ -18,7 +20,7 @@ set trim_outn = outn
 .include benches/inc/trim_search.inc
 .control
 op
-echo "restored_temp = $&v(trim_temp)"
+echo "restored_temp = $&v(circuit_temp)"
 echo "restored_vdd = $&v(vdd)"
 .endc
 .end
