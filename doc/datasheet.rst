@@ -115,12 +115,62 @@ and the outputs are released, so the network rests at the input common mode.
 Results
 -------
 
-RESULTS_TABLE
+All figures are from the schematic, from ``signoff run
+signoff/cruisefilter.toml`` on the commit that carries this page, after the
+trim search at 27 C and 1.2 V.
+
+=============================================  ==============  ====================  ====================  ====================
+Figure (bench)                                 Limit           tt                    slow                  fast
+=============================================  ==============  ====================  ====================  ====================
+Output noise, 1 kHz to 2 MHz (noise)           <= 120 uVrms    62.7                  59.9                  65.8
+Cutoff at -20, 27, 85 C (cutoff), MHz          1.84 to 2.16    2.019, 2.005, 1.983   2.077, 2.062, 2.039   1.977, 1.963, 1.941
+Trim code                                                      3                     0                     7
+HD3, 200 kHz, 0.6 Vpp out (hd3), dBc           <= -60          -100.0                -100.8                -95.6
+Differential phase margin (stability), deg     >= 50           62.0                  68.6                  54.4
+Common-mode phase margin (stability), deg      >= 50           65.9                  65.0                  65.9
+First-stage CM loop margin (stability), deg                    87.6                  86.8                  87.8
+DM loop gain at 200 kHz (stability), dB                        44.2                  44.2                  44.0
+CM loop gain at 10 kHz (stability), dB         > 40            47.7                  46.8                  48.4
+Start-up from either rail (startup), us        <= 1            0.110                 0.255                 0.139
+Enable to ready (wake), us                     <= 1.5          1.341                 1.342                 1.341
+Output error at ready (wake), %                <= 1            0.021                 0.046                 0.021
+Passband gain after wake-up (function), dB     +-0.5           -0.005                0.069                 -0.093
+Power-down current (idle), uA                  <= 1 at fast                                                0.515
+Active current (active), mA                    <= 1.2 at tt    0.838
+=============================================  ==============  ====================  ====================  ====================
+
+Over 8 mismatch samples at tt the cutoff stays within 1.998 to 2.005 MHz and
+HD3 below -99.7 dBc. The power-down current splits into 0.11 uA for the
+op-amp (``make sleep-branches``) and 0.40 uA of cell leakage in cf_seq.
+
+.. image:: response.png
+
+.. image:: wake.png
 
 Noise by device
 ---------------
 
-NOISE_TABLE
+From the noise bench at tt (``make noise-split``). Each device's share is
+the integrated output noise from 1 kHz to 2 MHz that its own noise sources
+give, summed from the per-source entries of ngspice's .noise.
+
+==========================================  ===========  ===============
+Device                                      uVrms        share of power
+==========================================  ===========  ===============
+R3, each side                               32.1         26.2%
+R2, each side                               18.1         8.3%
+R1, each side                               17.4         7.7%
+Input pair, each side                       14.5         5.3%
+NMOS loads, each side                       8.1          1.7%
+Source resistors (bench), each side         5.4          0.7%
+All other devices                           below 1.3    0.1%
+Total                                       62.7
+==========================================  ===========  ===============
+
+The resistors and the source give 58 uVrms and the op-amp 24 uVrms. Of an
+input device's 14.5 uVrms, 12.0 is channel thermal noise, 5.3 flicker noise
+and 6.1 induced gate noise. The loads' flicker noise stays small because they
+are 4 um long against the pair's 1.25 um.
 
 Wake-up timing
 --------------

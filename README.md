@@ -23,7 +23,35 @@ input pair and long NMOS loads.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), from
+`signoff run signoff/cruisefilter.toml` on this commit, bench by bench. The
+corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.14 V, -20 C) and fast
+(ff, bcs passives, 1.26 V, 85 C), each after the trim search at 27 C and 1.2 V.
+
+| Row (bench) | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Output noise, 1 kHz to 2 MHz (noise) | at most 120 uVrms (stretch 90) | 62.7 | 59.9 | 65.8 | met |
+| Cutoff at -20, 27, 85 C (cutoff) | 1.84 to 2.16 MHz | 2.019, 2.005, 1.983 | 2.077, 2.062, 2.039 | 1.977, 1.963, 1.941 | met |
+| Cutoff, 8 mismatch samples at tt (cutoff) | 1.84 to 2.16 MHz | 1.998 to 2.005 | | | met |
+| Trim code chosen | | 3 | 0 | 7 | |
+| HD3, 200 kHz, 0.6 Vpp out (hd3) | at most -60 dBc (stretch -70) | -100.0 | -100.8 | -95.6 | met |
+| HD3, 8 mismatch samples at tt (hd3) | at most -60 dBc | -99.7 worst | | | met |
+| Differential phase margin (stability) | at least 50 deg | 62.0 | 68.6 | 54.4 | met |
+| Common-mode phase margin, worse of the two CM loops (stability) | at least 50 deg | 65.9 | 65.0 | 65.9 | met |
+| CM loop gain at 10 kHz (stability) | above 40 dB | 47.7 | 46.8 | 48.4 | met |
+| DM loop gain at 200 kHz (stability) | | 44.2 | 44.2 | 44.0 | |
+| Start-up from either rail (startup) | at most 1 us | 0.110 | 0.255 | 0.139 | met |
+| Enable to ready (wake) | at most 1.5 us | 1.341 | 1.342 | 1.341 | met |
+| Output error at ready (wake) | at most 1% | 0.021 | 0.046 | 0.021 | met |
+| Power-down current, clock running (idle) | at most 1 uA at fast | | | 0.515 | met |
+| Active current with the reference (active) | at most 1.2 mA at tt | 0.838 | | | met |
+| Passband gain after wake-up (function) | within 0.5 dB | -0.005 | 0.069 | -0.093 | met |
+| Model cutoff against transistors (model) | at most 3% | | | | not built |
+| Sequencer bench, reset test, route, slack (logic, reset, route, slack_slow, slack_fast) | | | | | not built |
+
+The plan expected about 80 uVrms of noise, HD3 near -70 dBc, both margins near
+55 degrees, ready at 1.35 us and 0.85 mA at tt. The network and the source give
+58 uVrms of the 62.7 at tt, and the op-amp 24 uVrms.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Design failures met
 on the way are in [doc/design_failures.rst](doc/design_failures.rst), and the
