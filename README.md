@@ -69,7 +69,8 @@ make check    # unit tests, the cf_seq logic test, and signoff run on every conf
 `make check` is the test command, and `.ci/run` calls it after installing what
 it needs. `make sleep-branches` runs cf_opamp asleep at the fast corner and
 lists each branch from vdd. `make noise-split` runs the noise bench at the
-typical corner and prints the output noise device by device.
+typical corner and prints the output noise device by device, and `make plots`
+redraws the datasheet's response and wake-up plots from runs at tt.
 
 ## Tools
 
