@@ -194,7 +194,7 @@ While cmrst is high the outputs are shorted to each other, and so are the
 summing nodes, so the settling after the release starts near the final common
 mode instead of from 200%. The wake bench powers the macro up from zero with
 en low, raises en 300 ns later with 0.3 V of differential input, and reads
-the output error when ready rises (plot below, at tt). The outputs settle
+the output error when ready rises (wake.png above, at tt). The outputs settle
 about 0.5 us after cmrst falls, well ahead of ready.
 
 Area
