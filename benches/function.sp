@@ -2,9 +2,6 @@ cruisefilter passband gain after wake-up
 * The 200 kHz tone runs from the start, and the gain is read over one whole
 * period once ready has risen.
 .param code=3 vin_dc=0 vin_peak=0.2 fin=200k ten=300n
-.include spice/cf_filter.spice
-.include spice/cruisefilter.spice
-.include benches/inc/drive.inc
 .include benches/inc/macro.inc
 .options abstol=1e-10 chgtol=1e-15 vntol=1e-5
 .include benches/inc/twin.inc

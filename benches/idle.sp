@@ -1,8 +1,5 @@
 cruisefilter power-down current with the clock running
 .param code=0 vin_dc=0 vin_peak=0 fin=200k ten=1
-.include spice/cf_filter.spice
-.include spice/cruisefilter.spice
-.include benches/inc/drive.inc
 .include benches/inc/macro.inc
 
 .control

@@ -1,8 +1,5 @@
 cruisefilter wake-up from enable to ready
 .param code=3 vin_dc=0.3 vin_peak=0 fin=200k ten=300n
-.include spice/cf_filter.spice
-.include spice/cruisefilter.spice
-.include benches/inc/drive.inc
 .include benches/inc/macro.inc
 .options abstol=1e-10 chgtol=1e-15 vntol=1e-5
 .include benches/inc/twin.inc

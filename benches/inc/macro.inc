@@ -1,7 +1,11 @@
 * Macro under test with its clock and enable
-* Needs .param ten, the time at which en rises. Transients start from zero
-* (uic), so the supply steps up at t = 0 with en low, as the part must see at
-* power-up. The operating point of the sleeping macro failed at slow.
+* Needs .param ten, the time at which en rises. Transients that wake the
+* macro start from zero (uic), so the supply steps up at t = 0 with en low, as
+* the part must see at power-up. The operating point of the sleeping macro
+* failed at slow.
+.include spice/cf_filter.spice
+.include spice/cruisefilter.spice
+.include benches/inc/drive.inc
 xdut vdd 0 inp inn outp outn iref en clk t0 t1 t2 ready cruisefilter
 vclk clkdrv 0 pulse(0 {vdd} 3n 1n 1n 11.5n 25n)
 rclk clkdrv clk 200
