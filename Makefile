@@ -3,14 +3,15 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CONFIG := signoff/cruisefilter.toml
 LEAVES := cf_opamp cf_rcnet cf_c1bank cf_c2bank
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists sim test check signoff sleep-branches noise-split plots opamp-schematic clean
+.PHONY: all netlists sim test check signoff sleep-branches noise-split plots crossings mode-change clean
 
-all: netlists syn
+all: netlists syn layout
 
 netlists: $(NETLISTS)
 
@@ -28,21 +29,19 @@ sim: all
 test: all test-seq
 	python3 tests/measure_tests.py
 	python3 tests/noise_split_test.py
-	python3 scripts/opamp_schematic.py build/cf_opamp.sch
-	diff -q build/cf_opamp.sch xschem/cf_opamp.sch
+	$(PYTHON_EXE) tests/kit_rules_test.py
+	python3 tests/biquad_fit_test.py
 
-# the op-amp schematic is typed out from the device table in the script
-opamp-schematic:
-	python3 scripts/opamp_schematic.py xschem/cf_opamp.sch
-
+CONFIGS := signoff/cf_opamp.toml $(CONFIG)
 signoff: all
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test signoff
+check: test rules signoff
 
-# output noise device by device, typical corner
+# output noise device by device, typical corner, on the schematic op-amp
+# because the extracted devices are renumbered
 noise-split: all
-	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) noise --corner tt --schematic
 	python3 scripts/noise_split.py build/signoff/cruisefilter.sim.noise/spec/noise/tt/run.log
 
 # datasheet plots (doc/response.png, doc/wake.png)
@@ -51,9 +50,50 @@ plots: all
 	signoff sim $(CONFIG) wake --corner tt
 	python3 scripts/plots.py doc
 
-# op-amp asleep at the fast corner, branch by branch (recorded in doc/)
+# op-amp asleep at the fast corner, branch by branch (recorded in doc/), on
+# the schematic because the probes name its devices
 sleep-branches: all
-	signoff sim $(CONFIG) opamp_sleep --corner fast
+	signoff sim $(CONFIG) opamp_sleep --corner fast --schematic
+
+# shortest bench of each block at the crossings of the corners (doc/records.rst)
+CROSS_COLD := ss:bcs:1.14:-20
+CROSS_HOT := ff:bcs:1.14:85
+CROSS_FAST_WCS := ff:wcs:1.26:85
+CROSS_SLOW_HOT := ss:wcs:1.14:85
+crossings: all
+	scripts/crossing.sh wake $(CROSS_COLD) $(CROSS_HOT)
+	scripts/crossing.sh noise $(CROSS_COLD) $(CROSS_HOT) $(CROSS_FAST_WCS)
+	scripts/crossing.sh opamp_ac $(CROSS_COLD) $(CROSS_HOT) $(CROSS_FAST_WCS) $(CROSS_SLOW_HOT)
+	signoff sim $(CONFIG) stability --corner fast --samples 8
+
+# second wake after a short sleep at slow, sleep current after a wake at fast
+mode-change: all
+	scripts/crossing.sh benches/rewake.sp ss:wcs:1.14:-20
+	scripts/crossing.sh benches/sleep_after_wake.sp ff:bcs:1.26:85
+
+# kit rules LU.b and wide-metal spacing on the op-amp layout
+.PHONY: rules
+rules: build/layout/cf_opamp.gds
+	$(PYTHON_EXE) scripts/kit_rules.py build/layout/cf_opamp.gds cf_opamp
+
+# op-amp layout: Magic draws the core, sources the bias cell and writes the GDS
+.PHONY: layout layout-plot
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/cf_opamp.gds
+
+build/layout/cf_opamp.gds: layout/cf_opamp.tcl layout/cf_opamp_bias.tcl
+	rm -f $@
+	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/cf_opamp.tcl </dev/null
+	test -s $@
+
+layout-plot: doc/cf_opamp_layout.png
+
+doc/cf_opamp_layout.png: build/layout/cf_opamp.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) -c 'import sys, klayout.lay as lay; \
+	  view = lay.LayoutView(); view.load_layout(sys.argv[1], True); view.load_layer_props(sys.argv[2]); \
+	  view.max_hier(); view.set_config("background-color", "#ffffff"); view.set_config("grid-visible", "false"); \
+	  view.zoom_fit(); view.save_image(sys.argv[3], 700, 600)' \
+	  $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp $@
 
 clean:
 	rm -rf build

@@ -4,6 +4,12 @@ cruisefilter loop stability with the network and 2 pF loads in place
 * stage's own common-mode loop between stage1cm and loadgate.
 .param code=3 vin_dc=0 vin_peak=0 fin=200k
 .include benches/inc/drive.inc
+
+* the other leaves, for a configuration that lists only the op-amp
+.include $ROOT/build/netlist/cf_rcnet.spice
+.include $ROOT/build/netlist/cf_c1bank.spice
+.include $ROOT/build/netlist/cf_c2bank.spice
+
 xnet inp inn ap an sump sumn outp outn cmref 0 cf_rcnet
 xc1bank ap an t0 t1 t2 vdd 0 cf_c1bank
 xc2bankp sump outn t0 t1 t2 vdd 0 cf_c2bank

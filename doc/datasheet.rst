@@ -45,14 +45,21 @@ Ports
    * - iref
      - in
      - 10 uA reference current sunk by the macro, sourced from VDD outside.
-       The pin sits at 0.6 to 0.85 V, so the source needs 0.3 V of headroom
-       at slow.
+       It must be present before en rises. The pin sits at 0.6 to 0.85 V, so
+       the source needs 0.3 V of headroom at slow.
    * - ready
      - out
-     - High once the output has settled after wake-up
+     - High 54 clock cycles after en rises, when the output has settled.
+       It is a count and does not monitor the bias.
    * - vdd, vss
      - supply
      - 1.2 V nominal, 1.14 to 1.26 V
+
+Because ready is a count from en, it says nothing about the bias. With no
+reference current it still rises at 1.34 us, over an unbiased op-amp whose
+output is then 81.6% from its final value and which draws 17 uA from vdd.
+Without a clock ready stays low and the macro draws 0.014 uA. The reference
+must therefore be running before en rises.
 
 The flops of the sequencer start in any state at power-up. With en held low
 they are cleared. A part powered up with en already high can raise ready
@@ -108,9 +115,71 @@ so the loads' flicker noise is referred to the input by the square of the
 length ratio. The first stage sets its own output common mode with 150 kohm
 rppd into the load gates. The second stage is NMOS common source with PMOS
 sources whose gate is driven by the CMFB, so a high output common mode always
-pulls the outputs down. The Miller capacitors are 4.4 pF with 780 ohm nulling
-resistors. In power-down the reference switch opens, the gates are clamped,
-and the outputs are released, so the network rests at the input common mode.
+pulls the outputs down. The Miller capacitors are 4.4 pF (four 1.1 pF units a
+side) with 1.04 kohm nulling resistors.
+
+In power-down the reference switch opens, the gates are clamped and the
+outputs are released, so the network rests at the input common mode. Every
+path from vdd or from the inputs to vss then passes two off devices in
+series or the thick-oxide footer. The PMOS header (400/0.13 um) feeds every
+PMOS source, the thick-oxide footer serves the bias and the CMFB, and an
+80/0.13 um NMOS (MOUTFOOT) sits under the second-stage NMOS. Without
+MOUTFOOT the input source drove 2.30 uA into the sleeping outputs at the
+fast corner.
+
+Bias tree
+~~~~~~~~~
+
+The 10 uA reference enters through two series switches into a cascoded NMOS
+diode (MREF with MREFC), and the NMOS copy that makes the PMOS bias line is
+cascoded the same way (MMIR with MMIRC), so the two NMOS branches see the
+same drain voltage. The PMOS copies (the first-stage tail MTAIL and the CMFB
+tails MCMTA and MCMTB) are not cascoded. The tail drives the input pair's
+common source, which sits about 0.22 V below the supply at slow, 1.14 V and
+-20 C, and a cascode needs another saturation voltage there. The CMFB tails
+share the same bias line and face the same limit. Their margins on the
+extracted op-amp at slow, from the operating point of the stability bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Vsd (V)
+     - Vdsat (V)
+     - Margin (mV)
+   * - MTAIL (each finger)
+     - 0.219
+     - 0.126
+     - 93
+   * - MCMTA
+     - 0.178
+     - 0.126
+     - 53
+   * - MCMTB
+     - 0.181
+     - 0.126
+     - 56
+
+The extraction holds capacitance only, so these figures carry no wiring
+drop. The CMFB tails draw 20 uA through Metal2 and Metal3 of a few ohms,
+which costs well under 1 mV.
+
+Layout
+~~~~~~
+
+The op-amp is drawn by ``layout/cf_opamp.tcl`` with Magic's sg13g2 device
+generators (``make layout``). The core holds the input pair, loads, second
+stage and Miller network, and the bias and CMFB cell (``layout/cf_opamp_bias.tcl``)
+sits 10 um to its left. The input pair is a two-dimensional common centroid
+(rows ABBA, BAAB, BAAB, ABBA) with dummies at both ends of every row, in an
+n-well tied to the tail. The loads with the cross-coupled pair, the
+second-stage NMOS and PMOS, the CMFB pair with its loads and the bias mirrors
+each sit in one orientation with dummies. The MIM capacitors lie over the
+devices, with the P side on the left of the pair's axis and the N side on the
+right, and each Miller capacitor has its bottom plate on the output. The
+bounding box is 208 x 175.4 um (36,483 um2).
+
+.. image:: cf_opamp_layout.png
 
 Results
 -------
@@ -200,4 +269,9 @@ about 0.5 us after cmrst falls, well ahead of ready.
 Area
 ----
 
-No layout is drawn yet, so no area is given.
+The drawn op-amp is 208 x 175.4 um (36,483 um2), from its GDS
+(``make layout``). The network, the trim banks and cf_seq are not drawn yet.
+Their MIM capacitors alone cover about 24,700 um2 (C1 fixed 4,960, C1 units
+11,340, C2 fixed 5,350, C2 units 3,030), from the schematic's sizes, so the
+macro should land near 0.08 mm2 once the network is drawn beside the op-amp.
+This is an estimate, not a drawn figure.

@@ -151,3 +151,61 @@ not. The macro benches now start their transient from zero (uic), so the
 supply steps up at t = 0 with en low and en rises 300 ns later. The wake
 figures at slow were the same with en at 100 ns and at 300 ns (ready 1.342 us,
 error 0.044% and 0.046%).
+
+Sleeping outputs drained by the second-stage NMOS
+-------------------------------------------------
+
+Asleep at ff, 1.26 V and 85 C, the 0.45 V input source delivered 2.30 uA
+through R1 and R2 into the op-amp outputs, and MOUTNP and MOUTNN (96/2 um,
+gates clamped to vss, threshold about 0.11 V) passed it to vss. The outputs
+sagged to 0.427 V. The supply figure of the idle bench never saw it, because
+the current comes from the input source. An LV NMOS of 80/0.13 um (MOUTFOOT,
+gate on en) now sits under both MOUTN sources, so that path meets two off
+devices in series. It carries only the second stage, so it closes no loop
+with the first stage's common mode. The idle bench prints the input current
+as iin_ua, which fell to 0.061 uA at fast on the schematic.
+
+Q lifted by the op-amp's finite GBW
+-----------------------------------
+
+With C1/C2 at 4.02, a fit of the response from 10 kHz to twice the cutoff
+gave Q = 0.735 at tt (0.737 at slow, 0.734 at fast) on the extracted op-amp,
+against 0.707. The MFB section's Q rises with the op-amp's excess phase. Q
+goes as the square root of C1/C2, so C1 was scaled by 0.931 and C2 by 1.006
+(C1/C2 = 3.72), which also moves the cutoff at code 3 back to 2.0 MHz. The
+fitted Q is now 0.707 at tt, 0.709 at slow and 0.706 at fast (shape bench).
+
+Differential margin at fast before the layout
+---------------------------------------------
+
+With the wire loads gone from the schematic and MOUTFOOT added, pm_dm at
+fast was 53.8 degrees, which left little for the drawn op-amp's wiring. The
+nulling resistors went from 6 to 8 um (780 to 1040 ohm), which puts the zero
+nearer the output pole. pm_dm at fast rose to 58.3 degrees on the schematic
+and is 57.3 degrees on the extracted op-amp. Longer resistors (10 and 12 um)
+gave more at fast but less at slow (52.6 degrees at 12 um).
+
+Layout: resistors missing from extraction
+-----------------------------------------
+
+Magic writes rppd without the EXTBlock layer (111/0), so the kit's deck and
+Magic reading the GDS back do not see the resistors. The layout script adds
+EXTBlock over every rppd body in the GDS. Within one Magic session, writing
+the GDS before extracting also lost the resistors, so extraction runs from
+the written GDS.
+
+Layout: open drains and sources found by LVS
+--------------------------------------------
+
+Three opens were found by LVS of the core alone and fixed in the script. The
+first-stage Metal4 lines stopped below the upper two rows of the input pair,
+the outn line started above the output PMOS row's drain bar, and a vss bar
+ended 0.9 um short of a clamp's source contact.
+
+Layout: shorted dummies in a plain netgen run
+---------------------------------------------
+
+A plain netgen run of the bias cell reported its ten dummies as extra
+devices, because netgen does not drop shorted devices by itself. The
+stand-alone check of that cell listed the dummies in its reference netlist.
+signoff's LVS drops them.

@@ -103,3 +103,46 @@ that held for the plan, its fix and the test or run that covers it.
        any state that disagrees with its count within one clock, but a state
        near the end of the count can still raise ready early.
      - cf_seq test over all 1024 states of its flops with en high
+   * - F1
+     - Asleep at ff, 1.26 V and 85 C the input source delivers 2.30 uA into
+       the op-amp outputs through R1 and R2, and the second-stage NMOS pass
+       it to vss with their gates clamped. The idle bench, which reads vdd
+       and iref, never sees it.
+     - moderate
+     - MOUTFOOT, an 80/0.13 um LV NMOS on en, sits under both second-stage
+       NMOS sources, so that path meets two off devices. It carries the
+       second stage alone and closes no loop with the first stage.
+     - idle bench (iin_ua, the input source's current, 0.061 uA at fast on
+       the schematic)
+   * - F2
+     - The fitted Q of the trimmed response is 0.733 to 0.736 at every
+       corner against 0.707, because the op-amp's finite GBW adds phase in
+       the MFB loop.
+     - moderate
+     - C1/C2 is drawn at 3.72 instead of 4.02 for the drawn op-amp, and the
+       trim is centred again at code 3.
+     - shape bench with the fitted Q, and the project's row q (0.707 within
+       2% at every corner)
+   * - F3
+     - cf_opamp.sch was typed out by a script from a device table, though an
+       op-amp is not a regular structure.
+     - moderate
+     - The schematic is maintained as the source, with its groups in
+       signal-flow order and each size's reason beside its device. The
+       script and its check are gone.
+     - reading of xschem/cf_opamp.sch, and LVS of the drawn op-amp against it
+   * - F4
+     - With no reference current ready still rises at 1.34 us over an
+       unbiased op-amp (81.6% from final). Without a clock ready stays low.
+     - moderate
+     - The datasheet's ports table says that iref must be present before en
+       rises and that ready is a count, not a bias monitor.
+     - datasheet
+   * - F5
+     - The PMOS copies of the bias tree are not cascoded. At slow the tail
+       sits 94 mV and the CMFB tails 53 mV above their saturation voltages.
+     - minor
+     - The datasheet states which mirrors are cascoded and why the others
+       are not, and the drawn op-amp keeps its CMFB tails saturated at slow.
+     - operating point at slow on the extracted op-amp (datasheet, bias
+       tree)

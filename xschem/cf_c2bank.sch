@@ -51,29 +51,29 @@ C {devices/lab_pin.sym} 620 -450 0 1 {name=l24 lab=vss}
 T {As MPI0, MNI0} 620 -430 0 0 0.2 0.2 {}
 
 T {Units and switches} 0 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C0 model=cap_cmim w=14.665e-6 l=14.665e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C0 model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l25 lab=plate0}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l26 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 150 -200 0 0 {name=C1A model=cap_cmim w=14.665e-6 l=14.665e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 -200 0 0 {name=C1A model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -230 0 0 {name=l27 lab=plate1}
 C {devices/lab_pin.sym} 150 -170 0 0 {name=l28 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 250 -200 0 0 {name=C1B model=cap_cmim w=14.665e-6 l=14.665e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 -200 0 0 {name=C1B model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -230 0 0 {name=l29 lab=plate1}
 C {devices/lab_pin.sym} 250 -170 0 0 {name=l30 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2A model=cap_cmim w=14.665e-6 l=14.665e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2A model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=l31 lab=plate2}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l32 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=C2B model=cap_cmim w=14.665e-6 l=14.665e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=C2B model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -230 0 0 {name=l33 lab=plate2}
 C {devices/lab_pin.sym} 500 -170 0 0 {name=l34 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=C2C model=cap_cmim w=14.665e-6 l=14.665e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=C2C model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=l35 lab=plate2}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l36 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=C2D model=cap_cmim w=14.665e-6 l=14.665e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=C2D model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -230 0 0 {name=l37 lab=plate2}
 C {devices/lab_pin.sym} 700 -170 0 0 {name=l38 lab=out}
-T {Unit caps C0 to C2D, 14.665 um square, 0.325 pF each,
-one step of 0.065 of the 5 pF nominal. Bit k uses 2^k
+T {Unit caps C0 to C2D, 14.71 um square, 0.327 pF each,
+one step of 0.065 of the 5.03 pF nominal. Bit k uses 2^k
 identical units. Bottom plates on the output, where
 their parasitic is only op-amp load.} 0 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -220 0 0 {name=M0 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

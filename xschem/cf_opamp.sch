@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cf_opamp, typed out by scripts/opamp_schematic.py from its device table} -600 -400 0 0 0.6 0.6 {}
+T {cf_opamp: two-stage Miller OTA, CMFB, bias tree and power-down} -600 -400 0 0 0.6 0.6 {}
 C {iopin.sym} -600 -200 0 0 {name=pvdd lab=vdd}
 C {iopin.sym} -600 -180 0 0 {name=pvss lab=vss}
 C {ipin.sym} -600 -160 0 0 {name=pinp lab=inp}
@@ -125,13 +125,13 @@ T {Second stage} 0 1610 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=MOUTNP w=96u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 1 {name=l65 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 1700 0 0 {name=l66 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 20 1730 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1730 0 1 {name=l67 sig_type=std_logic lab=vsso}
 C {lab_pin.sym} 20 1700 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {2.4x the load W/L at half its L: 230 to 270 uA over corners} 60 1740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1700 0 0 {name=MOUTNN w=96u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1670 0 1 {name=l69 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 400 1700 0 0 {name=l70 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} 440 1730 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 1730 0 1 {name=l71 sig_type=std_logic lab=vsso}
 C {lab_pin.sym} 440 1700 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {as MOUTNP} 480 1740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1700 0 0 {name=MOUTPP w=100u l=0.5u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -146,22 +146,52 @@ C {lab_pin.sym} 1240 1700 0 0 {name=l78 sig_type=std_logic lab=pgate2}
 C {lab_pin.sym} 1280 1730 0 1 {name=l79 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1280 1700 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {as MOUTPP} 1320 1740 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 0 1960 0 0 {name=RZP w=2u l=6u m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 1960 0 0 {name=RZP w=2u l=8u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 1930 0 1 {name=l81 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 0 1990 0 1 {name=l82 sig_type=std_logic lab=millp}
-T {780 ohm, about twice 1/gm of MOUTNP} 60 2000 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 420 1960 0 0 {name=RZN w=2u l=6u m=1 b=0 model=rppd body=vss spiceprefix=X}
+T {1.04 kohm: zero past the output pole, 4 deg more margin at fast} 60 2000 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 420 1960 0 0 {name=RZN w=2u l=8u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 420 1930 0 1 {name=l83 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 420 1990 0 1 {name=l84 sig_type=std_logic lab=milln}
 T {as RZP} 480 2000 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1960 0 0 {name=CCP w=54u l=54u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 1960 0 0 {name=CCP1 w=27u l=27u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 840 1930 0 1 {name=l85 sig_type=std_logic lab=millp}
 C {lab_pin.sym} 840 1990 0 1 {name=l86 sig_type=std_logic lab=outp}
-T {4.4 pF: GBW above 50 MHz at every corner} 900 2000 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 1960 0 0 {name=CCN w=54u l=54u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1260 1930 0 1 {name=l87 sig_type=std_logic lab=milln}
-C {lab_pin.sym} 1260 1990 0 1 {name=l88 sig_type=std_logic lab=outn}
-T {as CCP} 1320 2000 0 0 0.25 0.25 {}
+T {4 units of 1.1 pF, 4.4 pF: GBW above 50 MHz at every corner} 900 2000 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 1960 0 0 {name=CCP2 w=27u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1260 1930 0 1 {name=l301 sig_type=std_logic lab=millp}
+C {lab_pin.sym} 1260 1990 0 1 {name=l302 sig_type=std_logic lab=outp}
+T {unit of CCP, bottom plate on outp} 1320 2000 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2220 0 0 {name=CCP3 w=27u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 2190 0 1 {name=l303 sig_type=std_logic lab=millp}
+C {lab_pin.sym} 0 2250 0 1 {name=l304 sig_type=std_logic lab=outp}
+T {unit of CCP} 60 2260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2220 0 0 {name=CCP4 w=27u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 420 2190 0 1 {name=l305 sig_type=std_logic lab=millp}
+C {lab_pin.sym} 420 2250 0 1 {name=l306 sig_type=std_logic lab=outp}
+T {unit of CCP} 480 2260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 840 2220 0 0 {name=CCN1 w=27u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 840 2190 0 1 {name=l87 sig_type=std_logic lab=milln}
+C {lab_pin.sym} 840 2250 0 1 {name=l88 sig_type=std_logic lab=outn}
+T {as CCP1} 900 2260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1260 2220 0 0 {name=CCN2 w=27u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1260 2190 0 1 {name=l307 sig_type=std_logic lab=milln}
+C {lab_pin.sym} 1260 2250 0 1 {name=l308 sig_type=std_logic lab=outn}
+T {unit of CCN} 1320 2260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2480 0 0 {name=CCN3 w=27u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 2450 0 1 {name=l309 sig_type=std_logic lab=milln}
+C {lab_pin.sym} 0 2510 0 1 {name=l310 sig_type=std_logic lab=outn}
+T {unit of CCN} 60 2520 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 420 2480 0 0 {name=CCN4 w=27u l=27u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 420 2450 0 1 {name=l311 sig_type=std_logic lab=milln}
+C {lab_pin.sym} 420 2510 0 1 {name=l312 sig_type=std_logic lab=outn}
+T {unit of CCN} 480 2520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2480 0 0 {name=MOUTFOOT w=80u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 860 2450 0 1 {name=l313 sig_type=std_logic lab=vsso}
+C {lab_pin.sym} 820 2480 0 0 {name=l314 sig_type=std_logic lab=en}
+C {lab_pin.sym} 860 2510 0 1 {name=l315 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 2480 0 1 {name=l316 sig_type=std_logic lab=vss}
+T {4 mV at 0.5 mA, second off device under MOUTNP and MOUTNN in sleep} 900 2520 0 0 0.25 0.25 {}
 T {Common-mode feedback} 2000 -90 0 0 0.5 0.5 {}
 C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=RSENP w=0.5u l=193u m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 1 {name=l89 sig_type=std_logic lab=senp}
@@ -195,10 +225,22 @@ C {sg13g2_pr/rppd.sym} 2840 260 0 0 {name=RCMDEG w=1u l=100u m=1 b=0 model=rppd 
 C {lab_pin.sym} 2840 230 0 1 {name=l105 sig_type=std_logic lab=cmta}
 C {lab_pin.sym} 2840 290 0 1 {name=l106 sig_type=std_logic lab=cmtb}
 T {26 kohm: divides Gm by 3 at low frequency} 2900 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 3260 260 0 0 {name=CCMDEG w=40u l=40u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 3260 230 0 1 {name=l107 sig_type=std_logic lab=cmta}
-C {lab_pin.sym} 3260 290 0 1 {name=l108 sig_type=std_logic lab=cmtb}
-T {2.4 pF: lead between 2.5 and 7 MHz} 3320 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 3260 260 0 0 {name=CCMDEG1 w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3260 230 0 1 {name=l317 sig_type=std_logic lab=cmta}
+C {lab_pin.sym} 3260 290 0 1 {name=l318 sig_type=std_logic lab=cmtb}
+T {4 units of 0.6 pF, 2.4 pF: lead between 2.5 and 7 MHz} 3320 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 3680 260 0 0 {name=CCMDEG2 w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3680 230 0 1 {name=l319 sig_type=std_logic lab=cmta}
+C {lab_pin.sym} 3680 290 0 1 {name=l320 sig_type=std_logic lab=cmtb}
+T {unit of CCMDEG} 3740 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 3680 520 0 0 {name=CCMDEG3 w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3680 490 0 1 {name=l321 sig_type=std_logic lab=cmta}
+C {lab_pin.sym} 3680 550 0 1 {name=l322 sig_type=std_logic lab=cmtb}
+T {unit of CCMDEG} 3740 560 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 3680 780 0 0 {name=CCMDEG4 w=20u l=20u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 3680 750 0 1 {name=l323 sig_type=std_logic lab=cmta}
+C {lab_pin.sym} 3680 810 0 1 {name=l324 sig_type=std_logic lab=cmtb}
+T {unit of CCMDEG} 3740 820 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 520 0 0 {name=MCMA w=20u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 490 0 1 {name=l109 sig_type=std_logic lab=cmta}
 C {lab_pin.sym} 1980 520 0 0 {name=l110 sig_type=std_logic lab=cms}
@@ -367,96 +409,3 @@ C {lab_pin.sym} 2400 2800 0 0 {name=l214 sig_type=std_logic lab=cmrst}
 C {lab_pin.sym} 2440 2830 0 1 {name=l215 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2440 2800 0 1 {name=l216 sig_type=std_logic lab=vss}
 T {as MRSTO} 2480 2840 0 0 0.25 0.25 {}
-T {Estimated wire loads} 4000 -90 0 0 0.5 0.5 {}
-C {capa.sym} 4000 0 0 0 {name=CWTAIL m=1 value=20f}
-C {lab_pin.sym} 4000 -30 0 1 {name=l217 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 4000 30 0 1 {name=l218 sig_type=std_logic lab=vss}
-T {strap over the wide pair and tail} 4060 40 0 0 0.25 0.25 {}
-C {capa.sym} 4420 0 0 0 {name=CWO1P m=1 value=10f}
-C {lab_pin.sym} 4420 -30 0 1 {name=l219 sig_type=std_logic lab=o1p}
-C {lab_pin.sym} 4420 30 0 1 {name=l220 sig_type=std_logic lab=vss}
-T {pair, load and Miller routing} 4480 40 0 0 0.25 0.25 {}
-C {capa.sym} 4840 0 0 0 {name=CWO1N m=1 value=10f}
-C {lab_pin.sym} 4840 -30 0 1 {name=l221 sig_type=std_logic lab=o1n}
-C {lab_pin.sym} 4840 30 0 1 {name=l222 sig_type=std_logic lab=vss}
-T {pair, load and Miller routing} 4900 40 0 0 0.25 0.25 {}
-C {capa.sym} 5260 0 0 0 {name=CWMILLP m=1 value=5f}
-C {lab_pin.sym} 5260 -30 0 1 {name=l223 sig_type=std_logic lab=millp}
-C {lab_pin.sym} 5260 30 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {short} 5320 40 0 0 0.25 0.25 {}
-C {capa.sym} 4000 260 0 0 {name=CWMILLN m=1 value=5f}
-C {lab_pin.sym} 4000 230 0 1 {name=l225 sig_type=std_logic lab=milln}
-C {lab_pin.sym} 4000 290 0 1 {name=l226 sig_type=std_logic lab=vss}
-T {short} 4060 300 0 0 0.25 0.25 {}
-C {capa.sym} 4420 260 0 0 {name=CWPGATE2 m=1 value=10f}
-C {lab_pin.sym} 4420 230 0 1 {name=l227 sig_type=std_logic lab=pgate2}
-C {lab_pin.sym} 4420 290 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {runs to both output sources} 4480 300 0 0 0.25 0.25 {}
-C {capa.sym} 4840 260 0 0 {name=CWCMZP m=1 value=3f}
-C {lab_pin.sym} 4840 230 0 1 {name=l229 sig_type=std_logic lab=cmzp}
-C {lab_pin.sym} 4840 290 0 1 {name=l230 sig_type=std_logic lab=vss}
-T {short} 4900 300 0 0 0.25 0.25 {}
-C {capa.sym} 5260 260 0 0 {name=CWCMZN m=1 value=3f}
-C {lab_pin.sym} 5260 230 0 1 {name=l231 sig_type=std_logic lab=cmzn}
-C {lab_pin.sym} 5260 290 0 1 {name=l232 sig_type=std_logic lab=vss}
-T {short} 5320 300 0 0 0.25 0.25 {}
-C {capa.sym} 4000 520 0 0 {name=CWCMS m=1 value=5f}
-C {lab_pin.sym} 4000 490 0 1 {name=l233 sig_type=std_logic lab=cms}
-C {lab_pin.sym} 4000 550 0 1 {name=l234 sig_type=std_logic lab=vss}
-T {short} 4060 560 0 0 0.25 0.25 {}
-C {capa.sym} 4420 520 0 0 {name=CWCMTA m=1 value=3f}
-C {lab_pin.sym} 4420 490 0 1 {name=l235 sig_type=std_logic lab=cmta}
-C {lab_pin.sym} 4420 550 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {short} 4480 560 0 0 0.25 0.25 {}
-C {capa.sym} 4840 520 0 0 {name=CWCMTB m=1 value=3f}
-C {lab_pin.sym} 4840 490 0 1 {name=l237 sig_type=std_logic lab=cmtb}
-C {lab_pin.sym} 4840 550 0 1 {name=l238 sig_type=std_logic lab=vss}
-T {short} 4900 560 0 0 0.25 0.25 {}
-C {capa.sym} 5260 520 0 0 {name=CWCMDA m=1 value=3f}
-C {lab_pin.sym} 5260 490 0 1 {name=l239 sig_type=std_logic lab=cmda}
-C {lab_pin.sym} 5260 550 0 1 {name=l240 sig_type=std_logic lab=vss}
-T {short} 5320 560 0 0 0.25 0.25 {}
-C {capa.sym} 4000 780 0 0 {name=CWCMDB m=1 value=3f}
-C {lab_pin.sym} 4000 750 0 1 {name=l241 sig_type=std_logic lab=cmdb}
-C {lab_pin.sym} 4000 810 0 1 {name=l242 sig_type=std_logic lab=vss}
-T {short} 4060 820 0 0 0.25 0.25 {}
-C {capa.sym} 4420 780 0 0 {name=CWCMPM m=1 value=3f}
-C {lab_pin.sym} 4420 750 0 1 {name=l243 sig_type=std_logic lab=cmpm}
-C {lab_pin.sym} 4420 810 0 1 {name=l244 sig_type=std_logic lab=vss}
-T {short} 4480 820 0 0 0.25 0.25 {}
-C {capa.sym} 4840 780 0 0 {name=CWPBIAS m=1 value=20f}
-C {lab_pin.sym} 4840 750 0 1 {name=l245 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} 4840 810 0 1 {name=l246 sig_type=std_logic lab=vss}
-T {bias line to the tail and CMFB} 4900 820 0 0 0.25 0.25 {}
-C {capa.sym} 5260 780 0 0 {name=CWNBIAS m=1 value=5f}
-C {lab_pin.sym} 5260 750 0 1 {name=l247 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} 5260 810 0 1 {name=l248 sig_type=std_logic lab=vss}
-T {short} 5320 820 0 0 0.25 0.25 {}
-C {capa.sym} 4000 1040 0 0 {name=CWNCAS m=1 value=5f}
-C {lab_pin.sym} 4000 1010 0 1 {name=l249 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 4000 1070 0 1 {name=l250 sig_type=std_logic lab=vss}
-T {short} 4060 1080 0 0 0.25 0.25 {}
-C {capa.sym} 4420 1040 0 0 {name=CWNMIRS m=1 value=2f}
-C {lab_pin.sym} 4420 1010 0 1 {name=l251 sig_type=std_logic lab=nmirs}
-C {lab_pin.sym} 4420 1070 0 1 {name=l252 sig_type=std_logic lab=vss}
-T {short} 4480 1080 0 0 0.25 0.25 {}
-C {capa.sym} 4840 1040 0 0 {name=CWNSW m=1 value=2f}
-C {lab_pin.sym} 4840 1010 0 1 {name=l253 sig_type=std_logic lab=nsw}
-C {lab_pin.sym} 4840 1070 0 1 {name=l254 sig_type=std_logic lab=vss}
-T {short} 4900 1080 0 0 0.25 0.25 {}
-C {capa.sym} 5260 1040 0 0 {name=CWVDDH m=1 value=50f}
-C {lab_pin.sym} 5260 1010 0 1 {name=l255 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 5260 1070 0 1 {name=l256 sig_type=std_logic lab=vss}
-T {switched rail under the whole cell} 5320 1080 0 0 0.25 0.25 {}
-C {capa.sym} 4000 1300 0 0 {name=CWVSSB m=1 value=10f}
-C {lab_pin.sym} 4000 1270 0 1 {name=l257 sig_type=std_logic lab=vssb}
-C {lab_pin.sym} 4000 1330 0 1 {name=l258 sig_type=std_logic lab=vss}
-T {bias and CMFB ground} 4060 1340 0 0 0.25 0.25 {}
-C {capa.sym} 4420 1300 0 0 {name=CWENB m=1 value=10f}
-C {lab_pin.sym} 4420 1270 0 1 {name=l259 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 4420 1330 0 1 {name=l260 sig_type=std_logic lab=vss}
-T {to every clamp and the header} 4480 1340 0 0 0.25 0.25 {}
-C {capa.sym} 4840 1300 0 0 {name=CWINVM m=1 value=1f}
-C {lab_pin.sym} 4840 1270 0 1 {name=l261 sig_type=std_logic lab=invm}
-C {lab_pin.sym} 4840 1330 0 1 {name=l262 sig_type=std_logic lab=vss}
-T {short} 4900 1340 0 0 0.25 0.25 {}

@@ -29,18 +29,21 @@ C {sg13g2_pr/rppd.sym} 300 -300 0 0 {name=R2P w=2u l=86.815u model=rppd body=vss
 C {devices/lab_pin.sym} 300 -330 0 0 {name=l3 lab=ap}
 C {devices/lab_pin.sym} 300 -270 0 0 {name=l4 lab=outn}
 T {R2, 11.25 kohm = 1/(2 Q w0 C2)
-at 2.00 MHz and C2 of 5 pF} 320 -250 0 0 0.2 0.2 {}
+at 2.00 MHz and C2 of 5 pF, before
+the C1/C2 predistortion} 320 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 -300 0 0 {name=R3P w=2u l=43.055u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -330 0 0 {name=l5 lab=ap}
 C {devices/lab_pin.sym} 600 -270 0 0 {name=l6 lab=sump}
 T {R3, 5.60 kohm = R2 k/(1 + k). With
 C1/C2 = 2 (1 + 1/k) = 4.02, Q peaks at
 0.707 over R3/R2, so ratio errors
-leave it there.} 620 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=C2P model=cap_cmim w=51.585e-6 l=51.585e-6 m=1 spiceprefix=X}
+leave it there. C1/C2 is drawn at 3.72
+because the op-amp's finite GBW lifts
+Q from 0.707 to 0.735.} 620 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 -300 0 0 {name=C2P model=cap_cmim w=51.74e-6 l=51.74e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -330 0 0 {name=l7 lab=sump}
 C {devices/lab_pin.sym} 900 -270 0 0 {name=l8 lab=outn}
-T {C2 fixed, 4.00 pF, 0.80 of the 5 pF
+T {C2 fixed, 4.02 pF, 0.80 of the 5.03 pF
 nominal. Bottom plate on the output.} 920 -250 0 0 0.2 0.2 {}
 
 T {Negative half} 0 -120 0 0 0.3 0.3 {}
@@ -56,20 +59,20 @@ C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R3N w=2u l=43.055u model=rppd body=vss sp
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l13 lab=an}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l14 lab=sumn}
 T {R3, as R3P} 620 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2N model=cap_cmim w=51.585e-6 l=51.585e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C2N model=cap_cmim w=51.74e-6 l=51.74e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l15 lab=sumn}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l16 lab=outp}
 T {C2 fixed, as C2P} 920 50 0 0 0.2 0.2 {}
 
 T {C1 fixed and CM sense} 0 180 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C1A model=cap_cmim w=51.625e-6 l=51.625e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C1A model=cap_cmim w=49.82e-6 l=49.82e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l17 lab=ap}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l18 lab=an}
-T {C1 fixed, half, 4.006 pF. The pair gives
-8.012 pF between A+ and A-, which with
+T {C1 fixed, half, 3.73 pF. The pair gives
+7.46 pF between A+ and A-, which with
 56 fF of parasitics per side is 0.80 of the
-10.05 pF nominal (20.10 pF per side).} 20 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C1B model=cap_cmim w=51.625e-6 l=51.625e-6 m=1 spiceprefix=X}
+9.36 pF nominal (18.72 pF per side).} 20 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C1B model=cap_cmim w=49.82e-6 l=49.82e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 270 0 0 {name=l19 lab=an}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l20 lab=ap}
 T {C1 fixed, other half, flipped so that

@@ -61,35 +61,51 @@ review of the plan with the test that covers each case in
 ## Use
 
 ```
-make          # netlists of the xschem leaves, and cf_seq synthesised to kit cells
+make          # netlists of the xschem leaves, cf_seq synthesised to kit cells, the op-amp layout
 make sim      # the whole macro at the typical corner (function, wake, active)
-make check    # unit tests, the cf_seq logic test, and signoff run on every configuration
+make check    # unit tests, the cf_seq logic test, the rule check of the layout, and signoff run on every configuration
 ```
 
 `make check` is the test command, and `.ci/run` calls it after installing what
-it needs. `make sleep-branches` runs cf_opamp asleep at the fast corner and
-lists each branch from vdd. `make noise-split` runs the noise bench at the
-typical corner and prints the output noise device by device, and `make plots`
-redraws the datasheet's response and wake-up plots from runs at tt.
+it needs. It runs `signoff run` on `signoff/cf_opamp.toml` (the drawn op-amp
+alone, with DRC, LVS and its margin on the extracted netlist) and on
+`signoff/cruisefilter.toml` (every row of the specification).
+
+| Target | What it does |
+|---|---|
+| `make layout` | Draws cf_opamp in Magic and writes build/layout/cf_opamp.gds |
+| `make layout-plot` | Redraws doc/cf_opamp_layout.png from the GDS |
+| `make rules` | Measures LU.b and the wide-metal spacing rules on the op-amp GDS |
+| `make sleep-branches` | cf_opamp asleep at the fast corner, branch by branch from vdd (schematic op-amp) |
+| `make noise-split` | Output noise at tt, device by device (schematic op-amp) |
+| `make plots` | The datasheet's response and wake-up plots, from runs at tt |
+| `make crossings` | The shortest bench of each block at the crossings of the corners |
+| `make mode-change` | A second wake-up after a short sleep at slow, and the sleep current after a wake-up at fast |
+
+The results of `make crossings` and `make mode-change` are kept in
+[doc/records.rst](doc/records.rst).
 
 ## Tools
 
-The project needs ngspice, xschem, Yosys, Icarus Verilog, Python 3, GNU make
-and the IHP SG13G2 PDK under `PDK_ROOT`. It also needs `signoff`, the sign-off
-command of the machine image, which runs the benches at the corners of the
-specification table and holds each figure to its limit. Only a run that ends
-SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item
-on `signoff/pending`, which CI prints.
+The project needs ngspice, xschem, Magic, Netgen, KLayout with its Python
+module (`PYTHON_EXE`, /opt/eda/bin/python3 by default), Yosys, Icarus Verilog,
+Python 3, GNU make and the IHP SG13G2 PDK under `PDK_ROOT`. It also needs
+`signoff`, the sign-off command of the machine image, which runs the benches
+at the corners of the specification table, checks DRC and LVS of the drawn
+op-amp, and holds each figure to its limit. Only a run that ends SIGNOFF PASS
+is signed off. A run that ends SIGNOFF OPEN has every failing item on
+`signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf schematics: cf_opamp, cf_rcnet, cf_c1bank, cf_c2bank |
+| layout/ | Magic scripts of the op-amp: the core and top (cf_opamp.tcl), the bias and CMFB cell (cf_opamp_bias.tcl) |
 | spice/ | cf_filter and cruisefilter, the levels above the leaves |
 | rtl/, syn/ | cf_seq and its synthesis to kit cells |
 | benches/ | ngspice decks of every row, and the shared parts in benches/inc |
-| signoff/ | The configuration, the locked specification table, the pending list |
+| signoff/ | The configurations, the locked specification tables, the pending list |
 | tests/ | Known-answer tests of the measurements, the cf_seq test, planted faults |
-| scripts/ | Netlisting, the op-amp schematic's device table, the noise split |
-| doc/ | Datasheet, design review, design failures |
+| scripts/ | Netlisting, the noise split, the response fit, the kit rule check, the crossing runs |
+| doc/ | Datasheet, design review, design failures, recorded runs |
