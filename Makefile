@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists sim test check signoff sleep-branches noise-split plots crossings mode-change clean
 
-all: netlists syn layout
+all: netlists syn layout extract
 
 netlists: $(NETLISTS)
 
@@ -31,6 +31,7 @@ test: all test-seq
 	python3 tests/noise_split_test.py
 	$(PYTHON_EXE) tests/kit_rules_test.py
 	python3 tests/biquad_fit_test.py
+	python3 tests/merge_fingers_test.py
 
 CONFIGS := signoff/cf_opamp.toml $(CONFIG)
 signoff: all
@@ -77,7 +78,7 @@ rules: build/layout/cf_opamp.gds
 	$(PYTHON_EXE) scripts/kit_rules.py build/layout/cf_opamp.gds cf_opamp
 
 # op-amp layout: Magic draws the core, sources the bias cell and writes the GDS
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot extract
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/cf_opamp.gds
 
@@ -85,6 +86,13 @@ build/layout/cf_opamp.gds: layout/cf_opamp.tcl layout/cf_opamp_bias.tcl
 	rm -f $@
 	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/cf_opamp.tcl </dev/null
 	test -s $@
+
+# extracted op-amp with its fingers merged, which the macro benches simulate
+extract: build/extracted/cf_opamp_merged.spice
+
+build/extracted/cf_opamp_merged.spice: build/layout/cf_opamp.gds build/netlist/cf_opamp.spice scripts/merge_fingers.py
+	signoff extract signoff/cf_opamp.toml cf_opamp
+	python3 scripts/merge_fingers.py build/extracted/cf_opamp.spice $@
 
 layout-plot: doc/cf_opamp_layout.png
 

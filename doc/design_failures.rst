@@ -209,3 +209,17 @@ A plain netgen run of the bias cell reported its ten dummies as extra
 devices, because netgen does not drop shorted devices by itself. The
 stand-alone check of that cell listed the dummies in its reference netlist.
 signoff's LVS drops them.
+
+Macro benches too slow on the extracted op-amp
+----------------------------------------------
+
+Magic writes every finger of a multi-finger device as a device of its own,
+so the extracted op-amp had 355 MOS against the schematic's 62. The function
+bench at tt did not finish within its 30-minute time-out, and the active
+bench took 7.3 minutes against 4.2 on the schematic. ``make extract`` now
+merges fingers that share gate, bulk, length and channel nets into one
+device with the summed width, finger count and junction areas, as the
+schematic has them, and keeps every wiring capacitor. The active bench then
+took 5.0 minutes. The merged netlist gives pm_dm of 57.17 degrees at fast
+against 57.13 with the fingers apart. The op-amp's own configuration still
+simulates Magic's netlist as it is.

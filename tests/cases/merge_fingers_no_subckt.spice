@@ -1,0 +1,2 @@
+* fingers outside any subcircuit
+X0 a b c c sg13_lv_pmos ad=2p pd=4u as=1p ps=3u w=10u l=1.25u
