@@ -1,7 +1,9 @@
 cruisefilter wake-up from enable to ready
 .param code=3 vin_dc=0.3 vin_peak=0 fin=200k ten=300n
 .include benches/inc/macro.inc
-.options abstol=1e-10 chgtol=1e-15 vntol=1e-5
+* Gear integration, because with the extracted op-amp the trapezoidal run
+* stopped at slow with 'timestep too small' at the reference input.
+.options abstol=1e-10 chgtol=1e-15 vntol=1e-5 method=gear
 .include benches/inc/twin.inc
 
 .control

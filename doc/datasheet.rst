@@ -9,10 +9,12 @@ two-stage Miller op-amp, and a 3-bit capacitor trim takes out the process
 spread. A small sequencer wakes the filter from power-down in 1.35 us. The main
 figure is the integrated output noise over the channel.
 
-Every figure here comes from the schematic (no layout is drawn yet) and names
-the bench of ``signoff/cruisefilter.toml`` that made it. The run is
-``signoff run signoff/cruisefilter.toml`` on the commit that carries this
-page. The corners are tt (1.2 V, 27 C), slow (ss, rppd and cap_cmim wcs,
+Every figure here names the bench of ``signoff/cruisefilter.toml`` that made
+it and whether the op-amp in it was the extracted layout or the schematic.
+The network, the trim banks and cf_seq are schematic in every run. The runs
+are ``signoff sim signoff/cruisefilter.toml BENCH --corner CORNER`` of each
+bench on the commit that carries this page, the same decks that ``signoff
+run`` judges in CI. The corners are tt (1.2 V, 27 C), slow (ss, rppd and cap_cmim wcs,
 1.14 V, -20 C) and fast (ff, bcs, 1.26 V, 85 C).
 
 Ports
@@ -73,7 +75,13 @@ The half circuit has R1 from the input to node A, R2 from A to the opposite
 output, R3 from A to the summing node, C1 at A and C2 from the summing node to
 the opposite output. The gain is R2/R1 and w0^2 = 1/(R2 R3 C1 C2). The cmref
 divider (100 kohm per side from the input pins) loads the 1 kohm source by
-1%, so C1/C2 is 4.02 rather than 4 and R3/R2 is 0.497.
+1%, so with an ideal op-amp C1/C2 would be 4.02 rather than 4, with R3/R2 at
+0.497. The op-amp's finite GBW adds phase in the loop and lifts Q from 0.707
+to 0.735, so C1/C2 is drawn at 3.72. Q goes as the square root of C1/C2, and
+the product C1 C2 was set so that code 3 lands on 2.0 MHz at tt. A fit of the
+trimmed response from 10 kHz to twice the cutoff (shape bench,
+``scripts/biquad_fit.py``) gives Q = 0.706 at tt, 0.709 at slow and 0.705 at
+fast on the extracted op-amp.
 
 .. list-table::
    :header-rows: 1
@@ -91,11 +99,11 @@ divider (100 kohm per side from the input pins) loads the 1 kohm source by
      - rppd 2/43.055 um
      - 5.599 kohm
    * - C1 (between A+ and A-)
-     - 8.01 pF fixed, 1.31 pF units to vss per side
-     - 10.05 pF at nominal
+     - 7.46 pF fixed, 1.22 pF units to vss per side
+     - 9.36 pF at nominal
    * - C2 (per side)
-     - 4.00 pF fixed, 0.325 pF units
-     - 5.00 pF at nominal
+     - 4.02 pF fixed, 0.327 pF units
+     - 5.03 pF at nominal
 
 Trim procedure
 --------------
@@ -184,33 +192,45 @@ bounding box is 208 x 175.4 um (36,483 um2).
 Results
 -------
 
-All figures are from the schematic, from ``signoff run
-signoff/cruisefilter.toml`` on the commit that carries this page, after the
-trim search at 27 C and 1.2 V.
+The op-amp in these figures is the extracted layout (capacitance only, its
+fingers merged into the schematic's devices by ``make extract``), from
+``signoff sim`` of each bench at each corner, after the trim search at 27 C
+and 1.2 V.
 
 =============================================  ==============  ====================  ====================  ====================
 Figure (bench)                                 Limit           tt                    slow                  fast
 =============================================  ==============  ====================  ====================  ====================
-Output noise, 1 kHz to 2 MHz (noise)           <= 120 uVrms    62.7                  59.9                  65.8
-Cutoff at -20, 27, 85 C (cutoff), MHz          1.84 to 2.16    2.019, 2.005, 1.983   2.077, 2.062, 2.039   1.977, 1.963, 1.941
+Output noise, 1 kHz to 2 MHz (noise)           <= 120 uVrms    61.1                  58.4                  64.1
+Cutoff at -20, 27, 85 C (cutoff), MHz          1.84 to 2.16    2.010, 1.997, 1.975   2.067, 2.053, 2.031   1.968, 1.954, 1.933
 Trim code                                                      3                     0                     7
-HD3, 200 kHz, 0.6 Vpp out (hd3), dBc           <= -60          -100.0                -100.8                -95.6
-Differential phase margin (stability), deg     >= 50           62.0                  68.6                  54.4
-Common-mode phase margin (stability), deg      >= 50           65.9                  65.0                  65.9
-First-stage CM loop margin (stability), deg                    87.6                  86.8                  87.8
-DM loop gain at 200 kHz (stability), dB                        44.2                  44.2                  44.0
-CM loop gain at 10 kHz (stability), dB         > 40            47.7                  46.8                  48.4
-Start-up from either rail (startup), us        <= 1            0.110                 0.255                 0.139
-Enable to ready (wake), us                     <= 1.5          1.341                 1.342                 1.341
-Output error at ready (wake), %                <= 1            0.021                 0.046                 0.021
-Passband gain after wake-up (function), dB     +-0.5           -0.005                0.069                 -0.093
-Power-down current (idle), uA                  <= 1 at fast                                                0.515
-Active current (active), mA                    <= 1.2 at tt    0.838
+Fitted Q (shape)                               0.707 +- 2%     0.706                 0.709                 0.705
+HD3, 200 kHz, 0.6 Vpp out (hd3), dBc           <= -60          -100.8                -101.6                -96.3
+Differential phase margin (stability), deg     >= 50           63.9                  68.7                  57.2
+Common-mode phase margin (stability), deg      >= 50           63.7                  63.2                  63.3
+First-stage CM loop margin (stability), deg                    87.6                  87.9                  87.0
+DM loop gain at 200 kHz (stability), dB                        44.4                  44.4                  44.2
+CM loop gain at 10 kHz (stability), dB         > 40            47.8                  46.9                  48.5
+Start-up from either rail (startup), us        <= 1            0.136                 0.262                 0.132
+Enable to ready (wake), us                     <= 1.5          WAKE_TT_READY         WAKE_SLOW_READY       WAKE_FAST_READY
+Output error at ready (wake), %                <= 1            WAKE_TT_ERROR         WAKE_SLOW_ERROR       WAKE_FAST_ERROR
+Passband gain after wake-up (function), dB     +-0.5           -0.013                0.062                 -0.101
+Power-down current (idle), uA                  <= 1 at fast                                                0.514
+Active current (active), mA                    <= 1.2 at tt    0.816
+Op-amp DC gain (opamp_ac), dB                                  65.5                  66.7                  63.0
+Op-amp GBW with the network (opamp_ac), MHz                    83.0                  94.0                  67.0
 =============================================  ==============  ====================  ====================  ====================
 
-Over 8 mismatch samples at tt the cutoff stays within 1.998 to 2.005 MHz and
-HD3 below -99.7 dBc. The power-down current splits into 0.11 uA for the
-op-amp (``make sleep-branches``) and 0.40 uA of cell leakage in cf_seq.
+Over 8 mismatch samples the cutoff stays within 1.990 to 1.997 MHz at tt,
+2.060 to 2.067 MHz at slow and 1.927 to 1.934 MHz at fast, and HD3 below
+-100.1, -101.4 and -94.6 dBc. The power-down current splits into 0.11 uA for
+the op-amp (``make sleep-branches``, schematic op-amp) and 0.40 uA of cell
+leakage in cf_seq. Asleep at fast the input source delivers 0.061 uA into
+the filter.
+
+The same benches with the schematic op-amp (``--schematic``) give pm_dm of
+65.1, 70.0 and 58.2 degrees, noise of 61.1, 58.4 and 64.1 uVrms and a cutoff
+at 27 C of 1.994, 2.050 and 1.952 MHz, so the layout costs about 1 degree of
+margin and moves the cutoff by 0.15%.
 
 .. image:: response.png
 
@@ -219,27 +239,30 @@ op-amp (``make sleep-branches``) and 0.40 uA of cell leakage in cf_seq.
 Noise by device
 ---------------
 
-From the noise bench at tt (``make noise-split``). Each device's share is
-the integrated output noise from 1 kHz to 2 MHz that its own noise sources
-give, summed from the per-source entries of ngspice's .noise.
+From the noise bench at tt on the schematic op-amp (``make noise-split``),
+because the extracted op-amp's devices are renumbered and cannot be named.
+The total with the extracted op-amp is 61.09 uVrms against 61.07 here. Each
+device's share is the integrated output noise from 1 kHz to 2 MHz that its
+own noise sources give, summed from the per-source entries of ngspice's
+.noise.
 
 ==========================================  ===========  ===============
 Device                                      uVrms        share of power
 ==========================================  ===========  ===============
-R3, each side                               32.1         26.2%
-R2, each side                               18.1         8.3%
-R1, each side                               17.4         7.7%
-Input pair, each side                       14.5         5.3%
-NMOS loads, each side                       8.1          1.7%
-Source resistors (bench), each side         5.4          0.7%
+R3, each side                               30.96        25.7%
+R2, each side                               17.90        8.6%
+R1, each side                               17.20        7.9%
+Input pair, each side                       14.02        5.3%
+NMOS loads, each side                       7.84         1.6%
+Source resistors (bench), each side         5.35         0.8%
 All other devices                           below 1.3    0.1%
-Total                                       62.7
+Total                                       61.07
 ==========================================  ===========  ===============
 
-The resistors and the source give 58 uVrms and the op-amp 24 uVrms. Of an
-input device's 14.5 uVrms, 12.0 is channel thermal noise, 5.3 flicker noise
-and 6.1 induced gate noise. The loads' flicker noise stays small because they
-are 4 um long against the pair's 1.25 um.
+The resistors and the source give 56.6 uVrms and the op-amp 22.8 uVrms. Of
+an input device's 14.0 uVrms, 11.6 is channel thermal noise, 5.2 flicker
+noise and 5.9 induced gate noise. The loads' flicker noise stays small
+because they are 4 um long against the pair's 1.25 um.
 
 Wake-up timing
 --------------

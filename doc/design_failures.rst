@@ -214,12 +214,23 @@ Macro benches too slow on the extracted op-amp
 ----------------------------------------------
 
 Magic writes every finger of a multi-finger device as a device of its own,
-so the extracted op-amp had 355 MOS against the schematic's 62. The function
+so the extracted op-amp had 355 MOS against the schematic's 46. The function
 bench at tt did not finish within its 30-minute time-out, and the active
 bench took 7.3 minutes against 4.2 on the schematic. ``make extract`` now
 merges fingers that share gate, bulk, length and channel nets into one
 device with the summed width, finger count and junction areas, as the
-schematic has them, and keeps every wiring capacitor. The active bench then
-took 5.0 minutes. The merged netlist gives pm_dm of 57.17 degrees at fast
+schematic has them, and keeps every wiring capacitor. That leaves 53 MOS,
+the schematic's 46 and the dummies. The active bench then took 5.0 minutes. The merged netlist gives pm_dm of 57.17 degrees at fast
 against 57.13 with the fingers apart. The op-amp's own configuration still
 simulates Magic's netlist as it is.
+
+Wake-up at slow stopping on the extracted op-amp
+------------------------------------------------
+
+With the merged extracted op-amp the wake bench at slow stopped with
+'timestep too small' at 1.341 us, at the node between the bench's reference
+mirror and the iref pin. A 50 fF load on that node moved the stop to
+0.428 us in the sequencer, and a 2 ns step limit moved it to 0.416 us at the
+input, so the run is fragile rather than wrong at one node. Gear
+integration finished (ready 1.342 us, 0.051% at slow) and the wake bench now
+uses it. That run took 15.6 minutes with six runs sharing the machine.

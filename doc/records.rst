@@ -1,15 +1,16 @@
 Recorded runs
 =============
 
-Runs that stay outside CI are recorded here with the command that made them.
-All are on the schematic.
+Runs that stay outside CI are recorded here with the command that made them,
+and each says whether the op-amp in it was the schematic or the extracted
+layout. The network, the trim banks and cf_seq are schematic in every run.
 
 cf_opamp asleep at the fast corner
 ----------------------------------
 
 ``make sleep-branches`` (``signoff sim signoff/cruisefilter.toml opamp_sleep
---corner fast``): ff, 1.26 V, 85 C, en low, cmrst high, the 10 uA reference
-source still connected. The current is read from a transient, since a failed
+--corner fast --schematic``): ff, 1.26 V, 85 C, en low, cmrst high, the
+10 uA reference source still connected, schematic op-amp with MOUTFOOT. The current is read from a transient, since a failed
 operating point would silently become a transient one.
 
 .. list-table::
@@ -37,10 +38,11 @@ operating point would silently become a transient one.
 The op-amp stays under its 0.2 uA share. The header leaks enough that its
 rail sits near vdd, so the tail and the output sources set the figure.
 
-Crossings of process, supply and temperature
---------------------------------------------
+Crossings of process, supply and temperature, first cut
+--------------------------------------------------------
 
-The decks of four short benches, as ``signoff sim`` writes them at tt, were
+These runs are of the first cut's schematic, before MOUTFOOT, the longer
+nulling resistors and the C1/C2 predistortion. The decks of four short benches, as ``signoff sim`` writes them at tt, were
 run once more in plain ngspice with the model corners, supply and
 temperature changed by hand. Each crossing ran its own trim search at 27 C
 and 1.2 V. Every row held.
@@ -100,3 +102,103 @@ and 1.2 V. Every row held.
 
 The trim code follows the passives, and the fast passives need the top code,
 so the trim has no spare step at that end.
+
+Crossings of the drawn op-amp
+-----------------------------
+
+``make crossings`` runs the shortest bench of each block once more at
+crossings that the specification's ranges allow. ``scripts/crossing.sh``
+takes the deck that ``signoff sim`` writes at tt and reruns it in plain
+ngspice with the model corners, supply and temperature changed, and each
+crossing runs its own trim search at 27 C and 1.2 V. The op-amp is the
+extracted layout with its fingers as Magic writes them (the netlist of
+``parasitics = "c"``, before the fingers were merged). Every figure held its
+row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - noise (uVrms)
+     - ready (us)
+     - error at ready (%)
+     - op-amp gain (dB)
+     - op-amp GBW (MHz)
+     - op-amp current (mA)
+   * - ss, bcs passives, 1.14 V, -20 C
+     - 7
+     - 52.9
+     - 1.342
+     - 0.0088
+     - 65.5
+     - 90.5
+     - 0.730
+   * - ff, bcs passives, 1.14 V, 85 C
+     - 7
+     - 64.2
+     - 1.341
+     - 0.0099
+     - 62.7
+     - 64.3
+     - 0.859
+   * - ff, wcs passives, 1.26 V, 85 C
+     - 0
+     - 70.8
+     -
+     -
+     - 64.2
+     - 67.8
+     - 0.876
+   * - ss, wcs passives, 1.14 V, 85 C
+     -
+     -
+     -
+     -
+     - 64.1
+     - 57.4
+     - 0.786
+
+The op-amp's lowest GBW (57.4 MHz, slow devices with wcs passives and hot)
+stays above the plan's 45 MHz floor, and its lowest gain (62.7 dB) above
+60 dB. The noise is highest with fast devices and wcs passives (70.8 uVrms),
+where the trim sits at code 0 and the resistors are largest.
+
+Mismatch of the loop margins at fast
+------------------------------------
+
+``signoff sim signoff/cruisefilter.toml stability --corner fast --samples 8``,
+on the extracted op-amp with its fingers as Magic writes them. Fast is the
+corner where pm_dm is smallest. Over the 8 samples pm_dm stays within 57.12
+to 57.29 degrees, pm_cm within 62.53 to 63.23 degrees and the DM unity-gain
+frequency within 29.6 to 30.5 MHz.
+
+Mode changes
+------------
+
+``make mode-change``, on the extracted op-amp (fingers as Magic writes
+them). ``benches/rewake.sp`` raises en at 0.3 us, lets the macro run awake
+to 3.0 us, drops en for 200 ns and raises it again, and reads the second
+wake-up. ``benches/sleep_after_wake.sp`` wakes the macro, puts it back to
+sleep at 2.3 us with the clock still running, and averages the supply
+current (vdd and iref) 1 to 2 us and 6 to 7 us after en falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corner
+     - Figure
+   * - Second wake-up after 200 ns of sleep
+     - slow (ss, wcs, 1.14 V, -20 C), code 0
+     - ready 1.342 us after en, output 0.0044% from final
+   * - Sleep current after a wake-up, 1 to 2 us after en falls
+     - fast (ff, bcs, 1.26 V, 85 C)
+     - 0.608 uA
+   * - Sleep current after a wake-up, 6 to 7 us after en falls
+     - fast
+     - 0.525 uA
+
+The early figure is higher because the header's leakage is still charging
+its rail. The settled figure is 2% above the 0.514 uA of the idle bench,
+which starts asleep.

@@ -76,6 +76,20 @@ proc matched_row {type params x0 yc pitch order near far dx} {
     }
 }
 
+# Cuts of a multi-finger switch: even strips to the bars above and below,
+# odd strips to the bar on the channel line. The fingers sit 0.51 um apart.
+proc switch_cuts {xc yc count outer_near outer_far inner} {
+    for {set i 0} {$i <= $count} {incr i} {
+        set x [expr {$xc + ($i - $count / 2.0) * 0.51}]
+        if {$i % 2 == 0} {
+            strip_cut $x [expr {$yc + $outer_near}] [expr {$yc + $outer_far}]
+            strip_cut $x [expr {$yc - $outer_far}] [expr {$yc - $outer_near}]
+        } else {
+            strip_cut $x [expr {$yc - $inner}] [expr {$yc + $inner}]
+        }
+    }
+}
+
 # cut from a source or drain strip (Metal2) to a Metal3 bar
 proc strip_cut {x y1 y2} {
     rect via2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
@@ -378,15 +392,7 @@ stack [expr {$x0 + 14.94}] [expr {$y_nmos_out - 6.265}] 1 4
 
 set xfoot [expr {$x0 - 27.69}]
 mos sg13_lv_nmos $xfoot $y_nmos_out {w 10 l 0.13 nf 8 viagate 0}
-for {set i 0} {$i <= 8} {incr i} {
-    set x [expr {$xfoot + ($i - 4) * 0.51}]
-    if {$i % 2 == 0} {
-        strip_cut $x [expr {$y_nmos_out + 3.9}] [expr {$y_nmos_out + 4.8}]
-        strip_cut $x [expr {$y_nmos_out - 4.8}] [expr {$y_nmos_out - 3.9}]
-    } else {
-        strip_cut $x [expr {$y_nmos_out - 0.6}] [expr {$y_nmos_out + 0.6}]
-    }
-}
+switch_cuts $xfoot $y_nmos_out 8 3.9 4.8 0.6
 gate_bar [expr {$xfoot - 2.2}] [expr {$xfoot + 2.2}] [expr {$y_nmos_out + 5.0}] 1
 gate_bar [expr {$x0 - 30.85}] [expr {$xfoot + 2.2}] [expr {$y_nmos_out - 5.0}] -1
 rect metal1 [expr {$x0 - 30.85}] [expr {$y_nmos_out - 6.75}] [expr {$x0 - 30.55}] [expr {$y_nmos_out - 5.115}]
@@ -418,15 +424,7 @@ to_spine vdd 26.0 31.35 31.65
 
 set xhead [expr {$x0 - 24.85}]
 mos sg13_lv_pmos $xhead $y_pmos_out {w 10 l 0.13 nf 40 viagate 0}
-for {set i 0} {$i <= 40} {incr i} {
-    set x [expr {$xhead + ($i - 20) * 0.51}]
-    if {$i % 2 == 0} {
-        strip_cut $x [expr {$y_pmos_out + 2.4}] [expr {$y_pmos_out + 3.6}]
-        strip_cut $x [expr {$y_pmos_out - 3.6}] [expr {$y_pmos_out - 2.4}]
-    } else {
-        strip_cut $x [expr {$y_pmos_out - 1.0}] [expr {$y_pmos_out + 1.0}]
-    }
-}
+switch_cuts $xhead $y_pmos_out 40 2.4 3.6 1.0
 gate_bar [expr {$xhead - 10.2}] [expr {$xhead + 10.2}] [expr {$y_pmos_out + 5.0}] 1
 gate_bar [expr {$xhead - 10.2}] [expr {$xhead + 10.2}] [expr {$y_pmos_out - 5.0}] -1
 gate_bar 25.75 [expr {$xhead - 10.0}] [expr {$y_pmos_out + 5.0}] 1

@@ -25,7 +25,7 @@ def response(path):
     axes.set_ylim(-60, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_title("cruisefilter at tt, every trim code (schematic)")
+    axes.set_title("cruisefilter at tt, every trim code (extracted op-amp)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -46,7 +46,7 @@ def wake(path):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(fontsize=7)
-    axes[0].set_title("wake-up at tt, 0.3 V differential input (schematic)")
+    axes[0].set_title("wake-up at tt, 0.3 V differential input (extracted op-amp)")
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()

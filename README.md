@@ -23,40 +23,57 @@ input pair and long NMOS loads.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from
-`signoff run signoff/cruisefilter.toml` on this commit, bench by bench. The
-corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.14 V, -20 C) and fast
-(ff, bcs passives, 1.26 V, 85 C), each after the trim search at 27 C and 1.2 V.
+The op-amp is drawn and extracted, and every filter and macro bench
+simulates its extracted netlist (capacitance only, fingers merged as in the
+schematic, `make extract`). The network, the trim banks and cf_seq are still
+schematic. The figures come from `signoff sim signoff/cruisefilter.toml BENCH
+--corner CORNER` of each bench on this commit, the decks that `signoff run`
+judges in CI. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives,
+1.14 V, -20 C) and fast (ff, bcs passives, 1.26 V, 85 C), each after the trim
+search at 27 C and 1.2 V. "Op-amp" says which view of the op-amp made the
+figure.
 
-| Row (bench) | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Output noise, 1 kHz to 2 MHz (noise) | at most 120 uVrms (stretch 90) | 62.7 | 59.9 | 65.8 | met |
-| Cutoff at -20, 27, 85 C (cutoff) | 1.84 to 2.16 MHz | 2.019, 2.005, 1.983 | 2.077, 2.062, 2.039 | 1.977, 1.963, 1.941 | met |
-| Cutoff, 8 mismatch samples at tt (cutoff) | 1.84 to 2.16 MHz | 1.998 to 2.005 | | | met |
-| Trim code chosen | | 3 | 0 | 7 | |
-| HD3, 200 kHz, 0.6 Vpp out (hd3) | at most -60 dBc (stretch -70) | -100.0 | -100.8 | -95.6 | met |
-| HD3, 8 mismatch samples at tt (hd3) | at most -60 dBc | -99.7 worst | | | met |
-| Differential phase margin (stability) | at least 50 deg | 62.0 | 68.6 | 54.4 | met |
-| Common-mode phase margin, worse of the two CM loops (stability) | at least 50 deg | 65.9 | 65.0 | 65.9 | met |
-| CM loop gain at 10 kHz (stability) | above 40 dB | 47.7 | 46.8 | 48.4 | met |
-| DM loop gain at 200 kHz (stability) | | 44.2 | 44.2 | 44.0 | |
-| Start-up from either rail (startup) | at most 1 us | 0.110 | 0.255 | 0.139 | met |
-| Enable to ready (wake) | at most 1.5 us | 1.341 | 1.342 | 1.341 | met |
-| Output error at ready (wake) | at most 1% | 0.021 | 0.046 | 0.021 | met |
-| Power-down current, clock running (idle) | at most 1 uA at fast | | | 0.515 | met |
-| Active current with the reference (active) | at most 1.2 mA at tt | 0.838 | | | met |
-| Passband gain after wake-up (function) | within 0.5 dB | -0.005 | 0.069 | -0.093 | met |
-| Model cutoff against transistors (model) | at most 3% | | | | not built |
-| Sequencer bench, reset test, route, slack (logic, reset, route, slack_slow, slack_fast) | | | | | not built |
+| Row (bench) | Limit | tt | slow | fast | Op-amp | Status |
+|---|---|---|---|---|---|---|
+| Output noise, 1 kHz to 2 MHz (noise), uVrms | at most 120 (stretch 90) | 61.1 | 58.4 | 64.1 | extracted | met |
+| Cutoff at -20, 27, 85 C (cutoff), MHz | 1.84 to 2.16 | 2.010, 1.997, 1.975 | 2.067, 2.053, 2.031 | 1.968, 1.954, 1.933 | extracted | met |
+| Cutoff, 8 mismatch samples (cutoff), MHz | 1.84 to 2.16 | 1.990 to 1.997 | 2.060 to 2.067 | 1.927 to 1.934 | extracted | met |
+| Trim code chosen | | 3 | 0 | 7 | extracted | |
+| Fitted Q of the trimmed response (shape) | 0.693 to 0.721 (project row) | 0.706 | 0.709 | 0.705 | extracted | met |
+| HD3, 200 kHz, 0.6 Vpp out (hd3), dBc | at most -60 (stretch -70) | -100.8 | -101.6 | -96.3 | extracted | met |
+| HD3, worst of 8 mismatch samples (hd3), dBc | at most -60 | -100.1 | -101.4 | -94.6 | extracted | met |
+| Differential phase margin (stability), deg | at least 50 | 63.9 | 68.7 | 57.2 | extracted | met |
+| Common-mode phase margin, worse of the two CM loops (stability), deg | at least 50 | 63.7 | 63.2 | 63.3 | extracted | met |
+| CM loop gain at 10 kHz (stability), dB | above 40 | 47.8 | 46.9 | 48.5 | extracted | met |
+| DM loop gain at 200 kHz (stability), dB | | 44.4 | 44.4 | 44.2 | extracted | |
+| Start-up from either rail (startup), us | at most 1 | 0.136 | 0.262 | 0.132 | extracted | met |
+| Enable to ready (wake), us | at most 1.5 | 1.341 | WAKE_SLOW_READY | WAKE_FAST_READY | extracted | WAKE_STATUS |
+| Output error at ready (wake), % | at most 1 | 0.024 | WAKE_SLOW_ERROR | WAKE_FAST_ERROR | extracted | WAKE_STATUS |
+| Power-down current, clock running (idle), uA | at most 1 at fast | | | 0.514 | extracted | met |
+| Input source current asleep (idle), uA | | | | 0.061 | extracted | |
+| Active current with the reference (active), mA | at most 1.2 at tt | 0.816 | | | extracted | met |
+| Passband gain after wake-up (function), dB | within 0.5 | -0.013 | 0.062 | -0.101 | extracted | met |
+| Model cutoff against transistors (model) | at most 3% | | | | | not built |
+| Sequencer bench, reset test, route, slack (logic, reset, route, slack_slow, slack_fast) | | | | | | not built |
+
+The drawn op-amp alone (`signoff/cf_opamp.toml`, Magic's netlist with every
+finger apart) has zero DRC errors in the kit's deck, matches its schematic in
+LVS, and gives pm_dm of 64.0, 69.0 and 57.1 degrees at tt, slow and fast. The
+schematic op-amp gives 65.1, 70.0 and 58.2 degrees in the same bench, so the
+layout costs about 1 degree. It covers 208 x 175.4 um (36,483 um2).
+`make rules` finds every N+ area within 15.0 um of a substrate tie (LU.b
+allows 20 um) and no wide-metal spacing fault.
 
 The plan expected about 80 uVrms of noise, HD3 near -70 dBc, both margins near
-55 degrees, ready at 1.35 us and 0.85 mA at tt. The network and the source give
-58 uVrms of the 62.7 at tt, and the op-amp 24 uVrms.
+55 degrees, ready at 1.35 us and 0.85 mA at tt. The network and the source
+give 56.6 uVrms of the 61.1 at tt, and the op-amp 22.8 uVrms (noise split on
+the schematic op-amp, `make noise-split`).
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Design failures met
-on the way are in [doc/design_failures.rst](doc/design_failures.rst), and the
+on the way are in [doc/design_failures.rst](doc/design_failures.rst), the
 review of the plan with the test that covers each case in
-[doc/design_review.rst](doc/design_review.rst).
+[doc/design_review.rst](doc/design_review.rst), and runs kept outside CI in
+[doc/records.rst](doc/records.rst).
 
 ## Use
 
@@ -89,7 +106,8 @@ The results of `make crossings` and `make mode-change` are kept in
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout with its Python
 module (`PYTHON_EXE`, /opt/eda/bin/python3 by default), Yosys, Icarus Verilog,
-Python 3, GNU make and the IHP SG13G2 PDK under `PDK_ROOT`. It also needs
+Python 3 (with matplotlib for `make plots` alone), GNU make and the IHP
+SG13G2 PDK under `PDK_ROOT`. It also needs
 `signoff`, the sign-off command of the machine image, which runs the benches
 at the corners of the specification table, checks DRC and LVS of the drawn
 op-amp, and holds each figure to its limit. Only a run that ends SIGNOFF PASS
