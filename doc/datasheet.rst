@@ -211,8 +211,8 @@ First-stage CM loop margin (stability), deg                    87.6             
 DM loop gain at 200 kHz (stability), dB                        44.4                  44.4                  44.2
 CM loop gain at 10 kHz (stability), dB         > 40            47.8                  46.9                  48.5
 Start-up from either rail (startup), us        <= 1            0.136                 0.262                 0.132
-Enable to ready (wake), us                     <= 1.5          WAKE_TT_READY         WAKE_SLOW_READY       WAKE_FAST_READY
-Output error at ready (wake), %                <= 1            WAKE_TT_ERROR         WAKE_SLOW_ERROR       WAKE_FAST_ERROR
+Enable to ready (wake), us                     <= 1.5          1.341                 1.342                 1.341
+Output error at ready (wake), %                <= 1            0.024                 0.051                 0.010
 Passband gain after wake-up (function), dB     +-0.5           -0.013                0.062                 -0.101
 Power-down current (idle), uA                  <= 1 at fast                                                0.514
 Active current (active), mA                    <= 1.2 at tt    0.816

@@ -47,8 +47,8 @@ figure.
 | CM loop gain at 10 kHz (stability), dB | above 40 | 47.8 | 46.9 | 48.5 | extracted | met |
 | DM loop gain at 200 kHz (stability), dB | | 44.4 | 44.4 | 44.2 | extracted | |
 | Start-up from either rail (startup), us | at most 1 | 0.136 | 0.262 | 0.132 | extracted | met |
-| Enable to ready (wake), us | at most 1.5 | 1.341 | WAKE_SLOW_READY | WAKE_FAST_READY | extracted | WAKE_STATUS |
-| Output error at ready (wake), % | at most 1 | 0.024 | WAKE_SLOW_ERROR | WAKE_FAST_ERROR | extracted | WAKE_STATUS |
+| Enable to ready (wake), us | at most 1.5 | 1.341 | 1.342 | 1.341 | extracted | met |
+| Output error at ready (wake), % | at most 1 | 0.024 | 0.051 | 0.010 | extracted | met |
 | Power-down current, clock running (idle), uA | at most 1 at fast | | | 0.514 | extracted | met |
 | Input source current asleep (idle), uA | | | | 0.061 | extracted | |
 | Active current with the reference (active), mA | at most 1.2 at tt | 0.816 | | | extracted | met |
