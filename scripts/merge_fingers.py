@@ -5,13 +5,14 @@ import sys
 from pathlib import Path
 
 # Magic writes every finger of a multi-finger device as its own instance, so
-# the drawn op-amp carries five times the schematic's MOS count and the macro
-# transients run for hours. Fingers with the same gate, bulk, length and pair
-# of channel nets are one device with nf fingers, as in the schematic. The
-# kit's subcircuit takes w as the total width and as, ad, ps, pd as totals
-# when they are given, so those add. A finger drawn with source and drain the
-# other way round adds its source area to the drain and the other way round.
-# Wiring capacitors and every other line pass through unchanged.
+# the drawn op-amp carries nearly eight times the schematic's MOS count and
+# the macro transients run past their time-out. Fingers with the same gate,
+# bulk, length and pair of channel nets are one device with nf fingers, as in
+# the schematic. The kit's subcircuit takes w as the total width and as, ad,
+# ps, pd as totals when they are given, so those add. A finger drawn with
+# source and drain the other way round adds its source area to the drain and
+# the other way round. Wiring capacitors and every other line pass through
+# unchanged.
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
@@ -65,7 +66,7 @@ def merge(lines):
             totals = {k: number(params[k], line) for k in SUMMED if k in params}
             totals.setdefault("ng", 1.0)
             groups[key] = {"name": name, "nets": (drain, gate, source, bulk), "model": model,
-                           "fixed": fixed, "totals": totals, "count": 1}
+                           "fixed": fixed, "totals": totals}
             out.append(key)
             continue
         group = groups[key]
@@ -82,7 +83,6 @@ def merge(lines):
             if target not in group["totals"]:
                 raise MergeError(f"{name} gives {k}, which the first finger lacks")
             group["totals"][target] += number(params[k], line)
-        group["count"] += 1
 
     if not in_subckt:
         raise MergeError("no .subckt in the netlist")
@@ -97,7 +97,7 @@ def merge(lines):
         group = groups[item]
         totals = group["totals"]
         parts = [group["name"], *group["nets"], group["model"]]
-        for k in ("w", "ng", "as", "ad", "ps", "pd"):
+        for k in SUMMED:
             if k in totals:
                 value = totals[k]
                 if k == "ng":

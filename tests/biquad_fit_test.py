@@ -7,6 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from tally import Tally
+
 root = Path(__file__).resolve().parent.parent
 script = root / "scripts" / "biquad_fit.py"
 cases = root / "tests" / "cases"
@@ -33,13 +35,8 @@ def run(path):
 
 
 def main():
-    passed = failed = 0
-
-    def check(name, ok, detail):
-        nonlocal passed, failed
-        print(f"{'PASS' if ok else 'FAIL'} {name}: {detail}")
-        passed += ok
-        failed += not ok
+    tally = Tally()
+    check = tally.check
 
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
@@ -83,8 +80,7 @@ def main():
             code, figures = run(path)
             check(f"{name} fails", code != 0 and "q" not in figures, f"exit {code}")
 
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return tally.close()
 
 
 if __name__ == "__main__":

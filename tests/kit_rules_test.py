@@ -7,6 +7,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from tally import Tally
+
 root = Path(__file__).resolve().parent.parent
 script = root / "scripts" / "kit_rules.py"
 
@@ -20,14 +22,8 @@ METAL2 = (10, 0)
 METAL4 = (50, 0)
 TOPMETAL2 = (134, 0)
 
-passed = failed = 0
-
-
-def check(name, condition):
-    global passed, failed
-    print(f"{'PASS' if condition else 'FAIL'} {name}")
-    passed += bool(condition)
-    failed += not condition
+tally = Tally()
+check = tally.check
 
 
 def near(value, target, tolerance=0.003):
@@ -213,5 +209,4 @@ with tempfile.TemporaryDirectory(prefix="kit_rules_") as name:
     upper_cases(folder)
     input_cases(folder)
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+sys.exit(tally.close())

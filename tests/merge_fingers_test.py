@@ -5,6 +5,8 @@ import sys
 import tempfile
 from pathlib import Path
 
+from tally import Tally
+
 root = Path(__file__).resolve().parent.parent
 script = root / "scripts" / "merge_fingers.py"
 cases = root / "tests" / "cases"
@@ -26,13 +28,8 @@ def run(source, folder):
 
 
 def main():
-    passed = failed = 0
-
-    def check(name, ok, detail):
-        nonlocal passed, failed
-        print(f"{'PASS' if ok else 'FAIL'} {name}: {detail}")
-        passed += ok
-        failed += not ok
+    tally = Tally()
+    check = tally.check
 
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
@@ -72,8 +69,7 @@ def main():
         code, devices, _ = run(cases / "merge_fingers_missing.spice", folder)
         check("missing file fails", code != 0 and not devices, f"exit {code}")
 
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return tally.close()
 
 
 if __name__ == "__main__":

@@ -6,16 +6,11 @@ from pathlib import Path
 root = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(root / "scripts"))
 from noise_split import split  # noqa: E402
+from tally import Tally  # noqa: E402
 
 cases = root / "tests" / "cases"
-passed = failed = 0
-
-
-def check(name, condition):
-    global passed, failed
-    print(f"{'PASS' if condition else 'FAIL'} {name}")
-    passed += bool(condition)
-    failed += not condition
+tally = Tally()
+check = tally.check
 
 
 # shares from the sources, never from the device totals
@@ -32,5 +27,4 @@ for bad in ("noise_split_short.txt", "noise_split_no_total.txt"):
     except ValueError:
         check(f"{bad} must fail", True)
 
-print(f"{passed} passed, {failed} failed")
-sys.exit(1 if failed else 0)
+sys.exit(tally.close())
