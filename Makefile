@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists sim test check signoff sleep-branches noise-split plots crossings mode-change clean
 
-all: netlists syn layout extract
+all: netlists syn flow layout extract
 
 netlists: $(NETLISTS)
 
@@ -19,6 +19,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.sh
 	scripts/netlist.sh $< build/netlist
 
 include mk/seq.mk
+include mk/flow.mk
+include mk/logic.mk
+include mk/model.mk
 
 # whole macro at the typical corner
 sim: all
@@ -26,7 +29,7 @@ sim: all
 	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
 
-test: all test-seq
+test: all test-seq flow-test logic-test model-test
 	python3 tests/measure_tests.py
 	python3 tests/noise_split_test.py
 	$(PYTHON_EXE) tests/kit_rules_test.py
@@ -39,16 +42,16 @@ signoff: all
 
 check: test rules signoff
 
-# output noise device by device, typical corner, on the schematic op-amp
-# because the extracted devices are renumbered
+# output noise device by device at the typical corner, extracted op-amp
 noise-split: all
-	signoff sim $(CONFIG) noise --corner tt --schematic
+	signoff sim $(CONFIG) noise --corner tt
 	python3 scripts/noise_split.py build/signoff/cruisefilter.sim.noise/spec/noise/tt/run.log
 
-# datasheet plots (doc/response.png, doc/wake.png)
+# datasheet plots (doc/response.png, doc/wake.png, doc/noise.png)
 plots: all
 	signoff sim $(CONFIG) response --corner tt
 	signoff sim $(CONFIG) wake --corner tt
+	signoff sim $(CONFIG) noise_density --corner tt
 	python3 scripts/plots.py doc
 
 # op-amp asleep at the fast corner, branch by branch (recorded in doc/), on

@@ -6,12 +6,14 @@ for the channel of a low-power receiver, on IHP SG13G2 at 1.2 V. It has a
 2 MHz cutoff and 0 dB of passband gain. One Rauch (multiple-feedback) biquad of
 rppd resistors and cap_cmim capacitors sits around one fully differential
 two-stage Miller op-amp, and a 3-bit capacitor trim takes out the process
-spread. A small sequencer wakes the filter from power-down in 1.35 us. The main
+spread. A small sequencer wakes the filter from power-down in 1.34 us. The main
 figure is the integrated output noise over the channel.
 
 Every figure here names the bench of ``signoff/cruisefilter.toml`` that made
-it and whether the op-amp in it was the extracted layout or the schematic.
-The network, the trim banks and cf_seq are schematic in every run. The runs
+it and its view: the extracted op-amp or its schematic, the real-number
+model, or cf_seq as RTL, synthesised or routed netlist. The network and the
+trim banks are schematic in every run, and the macro benches simulate the
+routed cf_seq. The runs
 are ``signoff sim signoff/cruisefilter.toml BENCH --corner CORNER`` of each
 bench on the commit that carries this page, the same decks that ``signoff
 run`` judges in CI. The corners are tt (1.2 V, 27 C), slow (ss, rppd and cap_cmim wcs,
@@ -115,6 +117,37 @@ codes, and keeps the code whose cutoff is nearest 2.0 MHz. The code is then
 held over supply and temperature. Every bench whose figure depends on the
 capacitors runs this search first (``benches/inc/trim_search.inc``).
 
+As an example, take a slow part (ss devices, wcs rppd and cap_cmim). At 27 C
+and 1.2 V the search reads these cutoffs (cutoff bench at slow, extracted
+op-amp):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Cutoff (MHz)
+     - Error from 2.0 MHz
+   * - 0
+     - 2.053
+     - +2.6%
+   * - 1
+     - 1.895
+     - -5.2%
+   * - 2
+     - 1.760
+     - -12.0%
+   * - 3
+     - 1.643
+     - -17.9%
+   * - 7
+     - 1.299
+     - -35.1%
+
+Code 0 is nearest, so it is kept. The part then runs at 1.14 V, and its
+cutoff moves to 2.067 MHz at -20 C and 2.031 MHz at 85 C, inside the
+1.84 to 2.16 MHz window. Note that the slow part uses the end of the bank,
+and a fast part (code 7) the other end, so the trim has no spare step.
+
 Op-amp
 ------
 
@@ -193,9 +226,10 @@ Results
 -------
 
 The op-amp in these figures is the extracted layout (capacitance only, its
-fingers merged into the schematic's devices by ``make extract``), from
-``signoff sim`` of each bench at each corner, after the trim search at 27 C
-and 1.2 V.
+fingers merged into the schematic's devices by ``make extract``), and cf_seq
+is the routed netlist, from ``signoff sim`` of each bench at each corner,
+after the trim search at 27 C and 1.2 V. The model row compares the
+real-number model with the transistor filter at the same corner.
 
 =============================================  ==============  ====================  ====================  ====================
 Figure (bench)                                 Limit           tt                    slow                  fast
@@ -214,11 +248,25 @@ Start-up from either rail (startup), us        <= 1            0.136            
 Enable to ready (wake), us                     <= 1.5          1.341                 1.342                 1.341
 Output error at ready (wake), %                <= 1            0.024                 0.051                 0.010
 Passband gain after wake-up (function), dB     +-0.5           -0.013                0.062                 -0.101
-Power-down current (idle), uA                  <= 1 at fast                                                0.514
+Power-down current (idle), uA                  <= 1 at fast                                                0.577
 Active current (active), mA                    <= 1.2 at tt    0.816
 Op-amp DC gain (opamp_ac), dB                                  65.5                  66.7                  63.0
 Op-amp GBW with the network (opamp_ac), MHz                    83.0                  94.0                  67.0
+Model cutoff against transistors (model), %    <= 3            0.31                  0.23                  0.56
 =============================================  ==============  ====================  ====================  ====================
+
+The sequencer's rows hold at one corner, since no process corner bears on
+a logic simulator or on the flow's own slow and fast Liberty:
+
+==============================================================  ==========  ========  ==============================
+Figure (bench)                                                  Limit       Value     View
+==============================================================  ==========  ========  ==============================
+Failures around the filter model (logic)                        0           0         RTL, synthesised, routed
+Outputs unknown after reset (reset)                             0           0         RTL, synthesised, routed
+Routing violations (flow)                                       0           0         routed
+Worst slack at slow, 5% derate (flow), ns                       >= 0        0.33      routed (hold; setup 22.99)
+Worst slack at fast, 5% derate (flow), ns                       >= 0        0.14      routed (hold; setup 24.16)
+==============================================================  ==========  ========  ==============================
 
 Over 8 mismatch samples the cutoff stays within 1.990 to 1.997 MHz at tt,
 2.060 to 2.067 MHz at slow and 1.927 to 1.934 MHz at fast, and HD3 below
@@ -239,30 +287,107 @@ margin and moves the cutoff by 0.15%.
 Noise by device
 ---------------
 
-From the noise bench at tt on the schematic op-amp (``make noise-split``),
-because the extracted op-amp's devices are renumbered and cannot be named.
-The total with the extracted op-amp is 61.09 uVrms against 61.07 here. Each
-device's share is the integrated output noise from 1 kHz to 2 MHz that its
-own noise sources give, summed from the per-source entries of ngspice's
-.noise.
+From the noise bench at tt on the extracted op-amp (``make noise-split``,
+total 61.09 uVrms). Each device's share is the integrated output noise from
+1 kHz to 2 MHz that its own noise sources give, summed from the per-source
+entries of ngspice's .noise. The extracted devices keep the names of the
+merged fingers (X11 and X6 are the input pair, X1 and X36 the NMOS loads).
 
 ==========================================  ===========  ===============
 Device                                      uVrms        share of power
 ==========================================  ===========  ===============
-R3, each side                               30.96        25.7%
+R3, each side                               30.98        25.7%
 R2, each side                               17.90        8.6%
-R1, each side                               17.20        7.9%
-Input pair, each side                       14.02        5.3%
+R1, each side                               17.21        7.9%
+Input pair, each side                       14.01        5.3%
 NMOS loads, each side                       7.84         1.6%
 Source resistors (bench), each side         5.35         0.8%
-All other devices                           below 1.3    0.1%
-Total                                       61.07
+All other devices                           below 1.2    0.1%
+Total                                       61.09
 ==========================================  ===========  ===============
 
 The resistors and the source give 56.6 uVrms and the op-amp 22.8 uVrms. Of
 an input device's 14.0 uVrms, 11.6 is channel thermal noise, 5.2 flicker
 noise and 5.9 induced gate noise. The loads' flicker noise stays small
 because they are 4 um long against the pair's 1.25 um.
+
+The density below comes from the noise_density bench at tt on the extracted
+op-amp (``make plots``), with each contributor summed over both sides. In
+the passband R3 dominates at about 27 nV/rtHz of the 42 nV/rtHz total, and
+below 10 kHz the input pair's flicker noise takes over. Around the cutoff
+the op-amp's share peaks, since its noise gain rises as the network's
+feedback falls.
+
+.. image:: noise.png
+
+Real-number model
+-----------------
+
+``model/cf_filter_rnm.sv`` is the filter as three half-circuit states (node
+A, the summing node and the output) around an op-amp of DC gain A0 with one
+pole at GBW/A0, stepped by the trapezoidal rule at a fixed 1 ns step on real
+numbers. It takes R1 to R3, C1 and C2 at the trim code, the load, and the
+capacitance of each summing node, which is mostly the input pair's gate
+capacitance (5.5 pF, more than C2). Without it the model read 1.9% low at
+tt. Asleep the op-amp drives nothing and the outputs rest on the network,
+and while cmrst is high the outputs and the summing nodes are shorted.
+
+The model bench (``benches/model.sh``) makes its own block runs at each
+corner: the trim search and cutoff of the transistor filter, the extracted
+op-amp's gain, unity-gain frequency and input capacitance with the network
+in place, R1 to R3 at the corner's temperature, and the banks' capacitance
+at code 0 and at the trim code. It then runs the model in Icarus and reads
+the model's -3 dB point from its own response to tones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (model bench)
+     - tt
+     - slow
+     - fast
+   * - Trim code
+     - 3
+     - 0
+     - 7
+   * - Op-amp DC gain (dB)
+     - 65.46
+     - 66.68
+     - 63.02
+   * - Op-amp unity-gain frequency (MHz)
+     - 82.97
+     - 94.16
+     - 66.93
+   * - Summing-node capacitance (pF)
+     - 5.53
+     - 5.49
+     - 5.55
+   * - R1, R2, R3 (kohm)
+     - 10.15, 11.25, 5.60
+     - 11.09, 12.29, 6.11
+     - 9.24, 10.24, 5.10
+   * - C1, C2 at the code, half circuit (pF)
+     - 18.63, 5.00
+     - 16.47, 4.43
+     - 21.16, 5.69
+   * - Model cutoff (MHz)
+     - 1.990
+     - 2.062
+     - 1.923
+   * - Transistor cutoff (MHz)
+     - 1.997
+     - 2.067
+     - 1.933
+   * - Model error (%)
+     - 0.31
+     - 0.23
+     - 0.56
+
+The model reads low, and its error grows with frequency, because the drawn
+op-amp's second pole adds phase near the cutoff that the one-pole model
+lacks. ``make model-sweep`` runs the model at every code over supply and
+temperature at each process corner, and its results are in
+``doc/records.rst``.
 
 Wake-up timing
 --------------
@@ -289,12 +414,98 @@ en low, raises en 300 ns later with 0.3 V of differential input, and reads
 the output error when ready rises (wake.png above, at tt). The outputs settle
 about 0.5 us after cmrst falls, well ahead of ready.
 
+Sequencer
+---------
+
+cf_seq is synthesised RTL (``rtl/cf_seq.sv``) on the kit's standard cells.
+The first cell on clk is a NAND2 with raw en on its other input, and a
+count-enabled clock gate (lgcp) sits behind it, so asleep the free-running
+clock stops at one gate. Its flops take the gated clock's rising edge, which
+is the falling edge of clk.
+
+The logic bench (``benches/logic.sh``, Icarus) drives the real-number model
+of the filter from cf_seq's enable, cmrst and code, with a differential step
+at the source. It raises en at eight phases of clk, cuts en with low pulses
+of 0.2 to 3 ns at seven points of the sequence, drops en for 40 to 600 ns in
+the middle of the count, and moves the trim pins while awake. Every wake-up
+must raise ready within 1.5 us, and only when the model's differential and
+common-mode outputs are within 1% of final. The bench runs 1,046 checks on
+each of the RTL, the synthesised and the routed netlist, and none fails.
+With ready taken from the release count instead (the planted logic fault),
+it counts 380 failures on the RTL and the synthesised netlist.
+
+The reset test (``benches/reset.sh``) starts every flop unknown with en low
+and clk running. Every output (enable, cmrst, ready, code) is known by the
+second falling edge of clk, on all three views.
+
+The stock OpenROAD flow (``make flow``, ``flow/config.mk``) places and
+routes cf_seq in a 94.08 um square with the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty and a 5% derate. The clock is defined at the
+entry gate's output, both gates are kept as drawn in the RTL, and no port
+gets a buffer. The routed design has 64 cells (1,100 um2 of cells), no
+routing violation, and these slacks from the flow bench
+(``benches/flow.sh``, OpenSTA on the routed design with its parasitics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow
+     - 22.99
+     - 0.33
+   * - fast
+     - 24.16
+     - 0.14
+
+The worst slack at both corners is hold, on the one-flop hops of the
+synchroniser and the counter, where every flop takes the same gated edge.
+The macro benches simulate the routed netlist in SPICE.
+
+Power
+-----
+
+The supply current is the current into vdd plus the reference current into
+iref. Active figures come from the active bench (whole macro awake, from a
+transient), sleep figures from the idle bench (en low, clk running at
+40 MHz), each with the extracted op-amp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Active (mA)
+     - 0.816
+     - 0.735
+     - 0.879
+     - 1.2 at tt
+   * - Power-down (uA)
+     - 0.013
+     -
+     - 0.577
+     - 1 at fast
+
+Power-down at fast splits into 0.11 uA for the op-amp (``make
+sleep-branches``) and the leakage of cf_seq's cells, since the clock stops
+at its first gate. The routed cf_seq leaks 0.063 uA more than the
+synthesised one (0.514 uA in all), from the buffers that the flow adds
+behind the gate. At slow the idle bench's operating point of the sleeping
+macro does not converge, so there is no figure there. The row is stated at
+fast, where leakage is highest.
+
 Area
 ----
 
 The drawn op-amp is 208 x 175.4 um (36,483 um2), from its GDS
-(``make layout``). The network, the trim banks and cf_seq are not drawn yet.
-Their MIM capacitors alone cover about 24,700 um2 (C1 fixed 4,960, C1 units
-11,340, C2 fixed 5,350, C2 units 3,030), from the schematic's sizes, so the
-macro should land near 0.08 mm2 once the network is drawn beside the op-amp.
-This is an estimate, not a drawn figure.
+(``make layout``). cf_seq is routed in a 94.08 um square (8,851 um2) by the
+stock flow, whose power grid sets that size rather than its 1,100 um2 of
+cells. The network and the trim banks are not drawn yet. Their MIM
+capacitors alone cover about 24,700 um2 (C1 fixed 4,960, C1 units 11,340,
+C2 fixed 5,350, C2 units 3,030), from the schematic's sizes, so the macro
+should land near 0.08 mm2 once the network is drawn beside the op-amp. This
+is an estimate, not a drawn figure.

@@ -234,3 +234,63 @@ mirror and the iref pin. A 50 fF load on that node moved the stop to
 input, so the run is fragile rather than wrong at one node. Gear
 integration finished (ready 1.342 us, 0.051% at slow) and the wake bench now
 uses it. That run took 15.6 minutes with six runs sharing the machine.
+
+Stock power grid on a small core
+--------------------------------
+
+The first floorplans of cf_seq had 40 um and then 50 um cores, sized from the
+cells. The platform's power grid places TopMetal straps at a 75.6 um pitch
+with a 13.6 um offset, and pdngen stopped with PDN-0185 on both. The core is
+now 60.48 um square, about five times what the cells need.
+
+Clock gates without supplies
+----------------------------
+
+The entry NAND2 and the clock gate were marked dont_touch before the power
+grid was built, and global_connect then skipped them (ODB-0383), so the
+routed netlist had both cells without VDD and VSS. The flow's hook now runs
+global_connect before it sets dont_touch.
+
+Routed sequencer leaking more than the synthesised one
+------------------------------------------------------
+
+With the flow's defaults the routed cf_seq drew 0.610 uA asleep at fast in
+the idle bench, against 0.514 uA with the synthesised netlist. The flow had
+buffered all six output ports and mapped the RTL afresh. DONT_BUFFER_PORTS
+brought it to 0.577 uA. Area-oriented mapping (ABC_AREA) gave 0.608 uA and
+was dropped. The rest is the leakage of the fanout buffers, the clock-tree
+buffers behind the clock gate and the flow's own latch cell, since nothing
+but the entry gate sits on clk.
+
+Fill placed after routing
+-------------------------
+
+The flow places fill after detailed routing by default, so the router's
+DRC count never saw it. The fill is now placed before detailed routing.
+
+Model without the summing-node capacitance
+------------------------------------------
+
+The first model read 1.9% low at tt (1.958 against 1.997 MHz), below even
+an ideal op-amp on the same network (1.990 MHz). The 640/1.25 um input pair
+puts 5.5 pF on each summing node, more than C2, and with a finite GBW that
+capacitance raises the cutoff. The model now takes it as CSUM_F, measured
+by the model bench from the op-amp's input admittance, and reads 0.31% low.
+
+Q of the model's testbench read against the wrong phase
+-------------------------------------------------------
+
+The model's testbench took Q at the -90 degree point relative to the
+10 kHz phase (-0.34 degrees), so that point read 0.4% high and Q 0.5% low.
+The Butterworth known-answer test caught it, and the search now uses the
+absolute phase.
+
+Model outputs NaN in Icarus
+---------------------------
+
+The model first tested its control inputs with $isunknown of a
+concatenation, which Icarus 13 returns as 1 for known values, so every
+output was NaN and the first logic bench counted 684 failures. A reduction
+XOR now makes that test. Because a comparison with NaN is always false, the
+logic bench also latches any NaN it sees into its bounds, so that it fails
+every check that uses them.

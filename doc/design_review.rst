@@ -52,8 +52,9 @@ that held for the plan, its fix and the test or run that covers it.
      - serious
      - The first cell on clk is a NAND2 driven by raw en. The synchroniser and
        a count-enabled clock gate sit behind it.
-     - idle bench on the synthesised netlist with the clock running, and the
-       cf_seq test with en rising at eight phases of clk
+     - idle bench with the clock running, on the routed netlist of cf_seq
+       (0.577 uA at fast), and the logic bench around the filter model with
+       en rising at eight phases of clk
    * - R5
      - In sleep each released output rests at its own side's input, so the
        wake-up settling starts from 200% and leaves no margin after the
@@ -61,14 +62,17 @@ that held for the plan, its fix and the test or run that covers it.
      - moderate
      - cmrst shorts the outputs to each other and the summing nodes to each
        other, and ready moves to cycle 54 (1.35 us).
-     - wake bench at every corner
+     - wake bench at every corner, and the logic bench, which checks that
+       ready rises only once the model's output is within 1% of final
    * - R6
      - An en low pulse shorter than the flops' reset width can clear the
        enable flop and leave ready high with the bias off.
      - moderate
      - ready and enable are gated by en at the outputs, and a state with ready
        high and the bias off restarts the sequence.
-     - cf_seq test with en low pulses of 0.2 to 3 ns
+     - logic bench with en low pulses of 0.2 to 3 ns and en falling in the
+       middle of the count, on the RTL, the synthesised and the routed
+       netlist
    * - R7
      - With the op-amp at its floors (60 dB, 40 MHz) the loop gain at 200 kHz
        is 39.7 dB, since the feedback factor there is 0.49.
@@ -91,9 +95,13 @@ that held for the plan, its fix and the test or run that covers it.
        about 1 uA at 40 MHz, which the idle bench on the synthesised netlist
        never sees.
      - serious
-     - The flow script must turn off input buffering on clk, and the idle
-       bench must use the routed netlist of cf_seq once it exists.
-     - not built yet, listed on signoff/pending with the flow
+     - The flow script turns off port buffering (DONT_BUFFER_PORTS) and
+       keeps the entry gate and the clock gate untouched, and the idle bench
+       uses the routed netlist of cf_seq.
+     - ``make flow`` and the idle bench on its routed netlist. clk loads
+       only the entry gate there. The idle figure rose from 0.514 to
+       0.577 uA with the routed netlist, all of it leakage of cells that the
+       flow added behind the gate (design failures).
    * - C3
      - The flops start in any state at power-up. With en tied high, ready can
        rise at once with the bias off and an unsampled trim code.
@@ -102,7 +110,9 @@ that held for the plan, its fix and the test or run that covers it.
        as the ports table of the datasheet states. cf_seq also restarts from
        any state that disagrees with its count within one clock, but a state
        near the end of the count can still raise ready early.
-     - cf_seq test over all 1024 states of its flops with en high
+     - cf_seq test over all 1024 states of its flops with en high, and the
+       reset bench (every output known by the second falling edge of clk
+       from unknown flops with en low)
    * - F1
      - Asleep at ff, 1.26 V and 85 C the input source delivers 2.30 uA into
        the op-amp outputs through R1 and R2, and the second-stage NMOS pass

@@ -202,3 +202,44 @@ current (vdd and iref) 1 to 2 us and 6 to 7 us after en falls.
 The early figure is higher because the header's leakage is still charging
 its rail. The settled figure is 2% above the 0.514 uA of the idle bench,
 which starts asleep.
+
+Model cutoff over process, supply and temperature
+-------------------------------------------------
+
+``make model-sweep`` (``scripts/model_sweep.py``, 7.5 minutes) runs the
+model's block simulations at each process corner (tt with typical passives,
+ss with wcs, ff with bcs), supply (1.14, 1.2 and 1.26 V) and temperature
+(-20, 27 and 85 C): the extracted op-amp's gain, unity-gain frequency and
+input capacitance, R1 to R3, and C1 and C2 at every code. It then runs the
+model at each of the 216 points. The trim code is the one that the
+transistor trim search picks at 27 C and 1.2 V. None of the 216 points
+failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Code
+     - Model cutoff at that code over supply and temperature (MHz)
+     - Model error against the transistors at 27 C and 1.2 V, codes 0 to 7
+   * - tt, typical passives
+     - 3
+     - 1.962 to 2.008
+     - -0.61% to -0.11%
+   * - ss, wcs passives
+     - 0
+     - 2.016 to 2.063
+     - -0.38% to +0.02%
+   * - ff, bcs passives
+     - 7
+     - 1.922 to 1.966
+     - -0.92% to -0.25%
+
+Every trimmed cutoff stays inside 1.84 to 2.16 MHz. Supply moves the cutoff
+by less than 0.05%, and temperature by about -2.2% from -20 to 85 C, which
+is mostly the rppd temperature coefficient. The model reads low, and its error
+grows with the cutoff frequency (0.92% at ff and code 0, 3.1 MHz). At 2 MHz
+and tt the one-pole op-amp built from the unity-gain frequency has a gain of
+41.5 at -88.9 degrees, where the drawn op-amp has 36.2 at -91.3 degrees
+because of its second pole. A hand calculation of the model's cutoff with
+the measured gain at 2 MHz brings the error at tt to -0.05%.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the runs of the response and wake benches at tt."""
+"""Datasheet plots from the runs of the response, wake and noise_density benches at tt."""
 import sys
 from pathlib import Path
 
@@ -53,7 +53,62 @@ def wake(path):
     figure.savefig(path)
 
 
+def read_ascii_raw(path):
+    lines = Path(path).read_text().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [line.split("\t")[2] for line in lines[start:start + count]]
+    values = lines.index("Values:") + 1
+    numbers = []
+    for line in lines[values:]:
+        words = line.split()
+        if words:
+            numbers.append(float(words[-1]))
+    data = np.array(numbers).reshape(points, count)
+    return [(name, data[:, index]) for index, name in enumerate(names)]
+
+
+# Contributors, each summed from its own noise sources over both sides
+NOISE_GROUPS = [
+    ("R3", ["n.xdut.xnet.xr3p.nr1", "n.xdut.xnet.xr3n.nr1"]),
+    ("R2", ["n.xdut.xnet.xr2p.nr1", "n.xdut.xnet.xr2n.nr1"]),
+    ("R1", ["n.xdut.xnet.xr1p.nr1", "n.xdut.xnet.xr1n.nr1"]),
+    ("input pair", ["n.xdut.xamp.x11.nsg13_lv_pmos", "n.xdut.xamp.x6.nsg13_lv_pmos"]),
+    ("NMOS loads", ["n.xdut.xamp.x1.nsg13_lv_nmos", "n.xdut.xamp.x36.nsg13_lv_nmos"]),
+    ("source 1 kohm", ["rsrcp", "rsrcn"]),
+]
+
+
+def noise(path):
+    folder = runs / "cruisefilter.sim.noise_density" / "spec" / "noise_density" / "tt"
+    # A PSP device lists some of its sources twice under one name, so the
+    # vectors stay a list and every entry counts.
+    vectors = read_ascii_raw(folder / "noise_density.raw")
+    named = dict(vectors)
+    frequency = named["frequency"]
+    figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
+    axes.loglog(frequency, named["onoise_spectrum"] * 1e9, color="black", label="total")
+    for label, devices in NOISE_GROUPS:
+        power = np.zeros_like(frequency)
+        for device in devices:
+            sources = [values for name, values in vectors if name.startswith(f"onoise_{device}_")]
+            if not sources:
+                raise ValueError(f"no noise sources of {device}")
+            power += sum(values ** 2 for values in sources)
+        axes.loglog(frequency, np.sqrt(power) * 1e9, label=label, linewidth=1)
+    axes.axvline(2e6, color="grey", linewidth=0.5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise (nV/rtHz)")
+    axes.set_title("differential output noise at tt (extracted op-amp)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 if __name__ == "__main__":
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "doc"
     response(target / "response.png")
     wake(target / "wake.png")
+    noise(target / "noise.png")

@@ -28,7 +28,16 @@ def node(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def convert(design, top, orders, supply):
+def reference_ports(path, top, supply):
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == top:
+                return [word for word in words[2:] if word not in supply]
+    raise ValueError(f"{path} has no subcircuit {top}")
+
+
+def convert(design, top, orders, supply, port_order=None):
     module = design["modules"][top]
     names = {}
 
@@ -43,6 +52,10 @@ def convert(design, top, orders, supply):
                 raise ValueError(f"port {port}[{index}] shares a net with {names[bit]}")
             names[bit] = scalar(port, index, width)
             ports.append(names[bit])
+    if port_order is not None:
+        if sorted(port_order) != sorted(ports):
+            raise ValueError(f"ports {' '.join(ports)} differ from {' '.join(port_order)}")
+        ports = port_order
 
     # Internal nets take a public name where yosys kept one
     taken = set(names.values()) | set(supply)
@@ -94,17 +107,22 @@ def main():
     parser.add_argument("output")
     parser.add_argument("--top", default="cf_seq")
     parser.add_argument("--supply", nargs=2, default=["vdd", "vss"])
+    parser.add_argument("--ports-like", help="netlist whose subcircuit gives the port order")
+    parser.add_argument("--title", default="synthesised to sg13g2_stdcell")
     args = parser.parse_args()
 
     with open(args.json) as handle:
         design = json.load(handle)
     try:
-        lines = convert(design, args.top, kit_pin_orders(args.kit_spice), args.supply)
-    except (KeyError, ValueError) as error:
+        port_order = None
+        if args.ports_like:
+            port_order = reference_ports(args.ports_like, args.top, args.supply)
+        lines = convert(design, args.top, kit_pin_orders(args.kit_spice), args.supply, port_order)
+    except (KeyError, ValueError, OSError) as error:
         sys.exit(f"spice_netlist: {error}")
 
     with open(args.output, "w") as handle:
-        handle.write(f"* {args.top}, synthesised to sg13g2_stdcell\n")
+        handle.write(f"* {args.top}, {args.title}\n")
 
         # signoff supplies kit cells only to the deck itself, not to a netlist
         # that it includes as it is, so the cells come in here.

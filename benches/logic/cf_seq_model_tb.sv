@@ -1,0 +1,441 @@
+// Self-checking testbench of cf_seq waking the filter model
+`timescale 1ns / 1ps
+
+module cf_seq_model_tb;
+
+  localparam realtime PERIOD = 25.0;
+  localparam int ENABLE_CYCLE = 2;
+  localparam int RELEASE_CYCLE = 14;
+  localparam int READY_CYCLE = 54;
+  localparam realtime WAKE_LIMIT = 1500.0;
+  localparam real SETTLED = 0.01;
+  localparam realtime SETTLE_WINDOW = 2000.0;
+  localparam real VCM = 0.45;
+  localparam real VIN = 0.3;
+  localparam real VIN_STEP = -0.2;
+  localparam real SINE_PEAK = 0.1;
+  localparam real SINE_HZ = 1e6;
+  localparam real TWIN_LIMIT = 1e-9;
+  localparam realtime SLACK = 0.001;
+  localparam realtime RUN_LIMIT = 2e6;
+
+  logic       clk;
+  logic       en;
+  logic [2:0] trim;
+  wire        enable;
+  wire        cmrst;
+  wire        ready;
+  wire  [2:0] code;
+
+  cf_seq dut (
+      .clk(clk),
+      .en(en),
+      .trim(trim),
+      .enable(enable),
+      .cmrst(cmrst),
+      .ready(ready),
+      .code(code)
+  );
+
+  // Filter and its twin
+  // The twin sees the same source, enable and cmrst but keeps the code that
+  // was on the pins when the wake-up began. Both step on the same grid, so
+  // they agree to the last bit unless the filter's code moves.
+  real        vinp;
+  real        vinn;
+  real        outp;
+  real        outn;
+  real        twin_outp;
+  real        twin_outn;
+  logic [2:0] held_code;
+
+  cf_filter_rnm filter (
+      .vinp(vinp),
+      .vinn(vinn),
+      .enable(enable),
+      .cmrst(cmrst),
+      .code(code),
+      .voutp(outp),
+      .voutn(outn)
+  );
+
+  cf_filter_rnm twin (
+      .vinp(vinp),
+      .vinn(vinn),
+      .enable(enable),
+      .cmrst(cmrst),
+      .code(held_code),
+      .voutp(twin_outp),
+      .voutn(twin_outn)
+  );
+
+  // DC gain from the source, through the source resistance
+  real gain;
+  initial gain = filter.R2_OHM / (filter.R1_OHM + filter.RSOURCE_OHM);
+
+  // Clock, falling edges at multiples of PERIOD
+  initial begin
+    clk = 1'b0;
+    forever begin
+      #(PERIOD / 2) clk = 1'b1;
+      #(PERIOD / 2) clk = 1'b0;
+    end
+  end
+
+  // Source
+  // The source moves half a model step off the model's grid, so no model
+  // step races a source update.
+  real source_dc = 0.0;
+  real source_peak = 0.0;
+
+  initial begin
+    real value;
+    vinp = VCM;
+    vinn = VCM;
+    #(filter.STEP_NS / 2);
+    forever begin
+      value = source_dc + source_peak * $sin(2.0 * 3.14159265358979 * SINE_HZ * $realtime * 1e-9);
+      vinp  = VCM + value / 2;
+      vinn  = VCM - value / 2;
+      #(filter.STEP_NS);
+    end
+  end
+
+  // Run limit
+  initial begin
+    #(RUN_LIMIT);
+    $display("run limit of %0.0f ns reached", RUN_LIMIT);
+    $fatal(1);
+  end
+
+  // Results
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input bit condition, input string message);
+    if (condition) passed++;
+    else begin
+      failed++;
+      $display("FAIL at %0.3f ns: %s", $realtime, message);
+    end
+  endtask
+
+  // Output transitions since the last mark
+  int enable_rises, enable_falls, cmrst_rises, cmrst_falls, ready_rises, ready_falls;
+  realtime enable_rise_at, cmrst_fall_at, ready_rise_at;
+
+  // Output range from the last rise of ready
+  bit tracking;
+  real dm_high, dm_low, cm_high, cm_low;
+
+  // Largest difference from the twin since the last mark
+  real twin_error;
+
+  task automatic mark();
+    {enable_rises, enable_falls, cmrst_rises, cmrst_falls, ready_rises, ready_falls} = '0;
+    enable_rise_at = 0;
+    cmrst_fall_at = 0;
+    ready_rise_at = 0;
+    tracking = 1'b0;
+    twin_error = 0.0;
+  endtask
+
+  always @(enable)
+    if (enable === 1'b1) begin
+      enable_rises++;
+      enable_rise_at = $realtime;
+    end else if (enable === 1'b0) enable_falls++;
+
+  always @(cmrst)
+    if (cmrst === 1'b0) begin
+      cmrst_falls++;
+      cmrst_fall_at = $realtime;
+    end else if (cmrst === 1'b1) cmrst_rises++;
+
+  always @(ready)
+    if (ready === 1'b1) begin
+      ready_rises++;
+      ready_rise_at = $realtime;
+      tracking = 1'b1;
+      dm_high = outp - outn;
+      dm_low = dm_high;
+      cm_high = (outp + outn) / 2;
+      cm_low = cm_high;
+    end else if (ready === 1'b0) ready_falls++;
+
+  // Running bounds
+  // A NaN from the model sticks in a bound, so that every check on it fails.
+  function automatic real upper(input real bound, input real value);
+    return (bound == bound && !(value <= bound)) ? value : bound;
+  endfunction
+
+  function automatic real lower(input real bound, input real value);
+    return (bound == bound && !(value >= bound)) ? value : bound;
+  endfunction
+
+  always @(outp or outn)
+    if (tracking) begin
+      dm_high = upper(dm_high, outp - outn);
+      dm_low  = lower(dm_low, outp - outn);
+      cm_high = upper(cm_high, (outp + outn) / 2);
+      cm_low  = lower(cm_low, (outp + outn) / 2);
+    end
+
+  always @(outp or outn or twin_outp or twin_outn) begin
+    twin_error = upper(twin_error, abs(outp - twin_outp));
+    twin_error = upper(twin_error, abs(outn - twin_outn));
+  end
+
+  // Ready with the bias off or the op-amp in reset
+  // Zero-delay gates can leave such a state for a delta cycle, so only a
+  // state that lasts 2 ps is counted.
+  wire unsafe = ready && !(enable && !cmrst);
+  int unsafe_states = 0;
+
+  always @(posedge unsafe) begin
+    #(2 * SLACK);
+    if (unsafe) begin
+      unsafe_states++;
+      $display("FAIL at %0.3f ns: ready high with enable %b, cmrst %b", $realtime, enable, cmrst);
+    end
+  end
+
+  // Unknown outputs
+  // Icarus 13 gives $isunknown of a mixed concatenation as 1, so the
+  // reduction XOR stands in for it.
+  function automatic bit unknown(input logic [7:0] value);
+    return (^value) === 1'bx;
+  endfunction
+
+  bit armed = 1'b0;
+  int unknowns = 0;
+  always @(enable or cmrst or ready or code)
+    if (armed && unknown({enable, cmrst, ready, code})) begin
+      unknowns++;
+      $display("FAIL at %0.3f ns: unknown output %b %b %b %b", $realtime, enable, cmrst, ready, code);
+    end
+
+  function automatic real abs(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic real larger(input real a, input real b);
+    return a > b ? a : b;
+  endfunction
+
+  function automatic bit near(input realtime a, input realtime b);
+    return (a - b < SLACK) && (b - a < SLACK);
+  endfunction
+
+  // Sleep with a new input and trim code, then raise en at a phase after a
+  // rising clk edge
+  task automatic begin_wake(input realtime phase, input logic [2:0] trim_value, input real dc,
+                            input real peak, output realtime start);
+    en = 1'b0;
+    source_dc = dc;
+    source_peak = peak;
+    trim = trim_value;
+    held_code = trim_value;
+    repeat (4) @(posedge clk);
+    #(phase);
+    mark();
+    en = 1'b1;
+    start = $realtime;
+  endtask
+
+  // Sequence timing from start, where en rose or an en pulse ended
+  // The first active edge is the first falling clk edge at or after start,
+  // and the synchroniser may take it or the next one.
+  task automatic check_sequence(input realtime start, input string label);
+    realtime first_edge;
+    bit on_time;
+    first_edge = $ceil(start / PERIOD) * PERIOD;
+    on_time = near(enable_rise_at, first_edge + (ENABLE_CYCLE - 1) * PERIOD)
+        || near(enable_rise_at, first_edge + ENABLE_CYCLE * PERIOD);
+    check(enable_rises == 1 && enable_falls == 0, $sformatf("%s: enable rose %0d and fell %0d times",
+                                                            label, enable_rises, enable_falls));
+    check(on_time, $sformatf("%s: enable rose %0.3f ns after start", label, enable_rise_at - start));
+    check(cmrst_falls == 1 && cmrst_rises == 0 && near(
+          cmrst_fall_at - enable_rise_at, (RELEASE_CYCLE - ENABLE_CYCLE) * PERIOD),
+          $sformatf("%s: cmrst fell %0d times, %0.3f ns after enable", label, cmrst_falls,
+                    cmrst_fall_at - enable_rise_at));
+    check(ready_rises == 1 && ready_falls == 0 && near(
+          ready_rise_at - enable_rise_at, (READY_CYCLE - ENABLE_CYCLE) * PERIOD),
+          $sformatf("%s: ready rose %0d times, %0.3f ns after enable", label, ready_rises,
+                    ready_rise_at - enable_rise_at));
+    check(ready_rises > 0 && ready_rise_at - start <= WAKE_LIMIT,
+          $sformatf("%s: ready rose %0d times, the last %0.3f ns after start", label, ready_rises,
+                    ready_rise_at - start));
+  endtask
+
+  // Output from the rise of ready to the end of the settling window
+  // Every value from ready on must lie within SETTLED of the final value,
+  // differential and common mode alike, and the final differential value
+  // must be the DC gain times the source.
+  task automatic check_settling(input real dc, input string label);
+    real dm_final, cm_final, dm_error, cm_error;
+    #(SETTLE_WINDOW);
+    dm_final = outp - outn;
+    cm_final = (outp + outn) / 2;
+    check(ready === 1'b1 && ready_falls == 0, $sformatf(
+          "%s: ready %b and fell %0d times in the settling window", label, ready, ready_falls));
+    check(abs(dm_final - gain * dc) <= SETTLED * abs(gain * dc), $sformatf(
+          "%s: final output %0.6f V, %0.6f V expected", label, dm_final, gain * dc));
+    if (!tracking) begin
+      check(1'b0, $sformatf("%s: no rise of ready to measure from", label));
+      return;
+    end
+    dm_error = larger(dm_high - dm_final, dm_final - dm_low) / abs(dm_final);
+    cm_error = larger(cm_high - cm_final, cm_final - cm_low) / abs(cm_final);
+    check(dm_error <= SETTLED, $sformatf("%s: differential output %0.3f%% off its final value after ready",
+                                         label, 100 * dm_error));
+    check(cm_error <= SETTLED, $sformatf("%s: common-mode output %0.3f%% off its final value after ready",
+                                         label, 100 * cm_error));
+  endtask
+
+  task automatic check_code(input string label);
+    check(code === held_code && twin_error <= TWIN_LIMIT, $sformatf(
+          "%s: code %b with %b sampled, outputs %0.3g V from the twin", label, code, held_code,
+          twin_error));
+  endtask
+
+  // en rising at eight phases of clk, with the trim pins moving before the
+  // bias is released
+  task automatic phase_test();
+    realtime start;
+    for (int phase = 0; phase < 8; phase++) begin
+      string label = $sformatf("phase %0d/8", phase);
+      begin_wake(phase * PERIOD / 8, 3'(phase), VIN, 0.0, start);
+      repeat (ENABLE_CYCLE + 2) @(posedge clk);
+      trim = ~3'(phase);
+      repeat (READY_CYCLE + 4) @(posedge clk);
+      check_sequence(start, label);
+      check_settling(VIN, label);
+      check_code(label);
+    end
+  endtask
+
+  // en low pulses at points of the sequence, each followed by a full restart
+  task automatic pulse_test();
+    realtime widths[5] = '{0.2, 0.5, 1.0, 2.0, 3.0};
+    int cycles[7] = '{1, 2, 8, 14, 30, 54, 80};
+    realtime start, stop, first_edge;
+    for (int w = 0; w < 5; w++)
+    for (int c = 0; c < 7; c++)
+    for (int straddle = 0; straddle < 2; straddle++) begin
+      string label = $sformatf("pulse %0.1f ns at cycle %0d", widths[w], cycles[c]);
+      if (straddle) label = {label, " on its edge"};
+      begin_wake(3.0, 3'(w + c), (straddle ? -VIN : VIN), 0.0, start);
+      first_edge = $ceil(start / PERIOD) * PERIOD;
+      if (straddle) #(first_edge + (cycles[c] - 1) * PERIOD - widths[w] / 2 - $realtime);
+      else #(first_edge + (cycles[c] - 0.5) * PERIOD - $realtime);
+
+      en = 1'b0;
+      #(widths[w] / 2);
+      check(enable === 1'b0 && ready === 1'b0, $sformatf("%s: enable %b ready %b in the pulse",
+                                                       label, enable, ready));
+      #(widths[w] / 2);
+      mark();
+      en = 1'b1;
+      stop = $realtime;
+      repeat (READY_CYCLE + 4) @(posedge clk);
+      check_sequence(stop, label);
+      check_settling(straddle ? -VIN : VIN, label);
+      check_code(label);
+    end
+  endtask
+
+  // en low for whole cycles in the middle of the count
+  task automatic restart_test();
+    realtime lows[3] = '{40.0, 100.0, 600.0};
+    int cycles[5] = '{5, 14, 15, 30, 53};
+    realtime start, stop;
+    for (int l = 0; l < 3; l++)
+    for (int c = 0; c < 5; c++) begin
+      string label = $sformatf("en low %0.0f ns at cycle %0d", lows[l], cycles[c]);
+      begin_wake(7.0, 3'(l + 2 * c), VIN, 0.0, start);
+      #($ceil(start / PERIOD) * PERIOD + (cycles[c] - 0.5) * PERIOD - $realtime);
+
+      mark();
+      en = 1'b0;
+      #(lows[l]);
+      check(ready_rises == 0 && ready === 1'b0 && enable === 1'b0 && cmrst === 1'b1,
+            $sformatf("%s: ready rose %0d times, outputs %b %b %b with en low", label, ready_rises,
+                      enable, cmrst, ready));
+      mark();
+      en = 1'b1;
+      stop = $realtime;
+      repeat (READY_CYCLE + 4) @(posedge clk);
+      check_sequence(stop, label);
+      check_settling(VIN, label);
+      check_code(label);
+    end
+  endtask
+
+  // Trim pins moving while awake, with a tone at the source so that any
+  // change of code would show in the output
+  task automatic trim_test();
+    realtime start;
+    real swing;
+    for (int value = 0; value < 8; value += 7) begin
+      string label = $sformatf("trim pins moving with code %0d", value);
+      begin_wake(11.0, 3'(value), 0.0, SINE_PEAK, start);
+      repeat (READY_CYCLE + 4) @(posedge clk);
+      check_sequence(start, label);
+
+      mark();
+      swing = 0.0;
+      for (int move = 0; move < 64; move++) begin
+        trim = 3'(move * 5 + 1);
+        #(PERIOD * 1.37);
+        swing = upper(swing, abs(outp - outn));
+      end
+      check(ready === 1'b1 && ready_falls == 0 && enable_falls == 0 && cmrst_rises == 0,
+            $sformatf("%s: ready %b, ready fell %0d, enable fell %0d, cmrst rose %0d times", label,
+                      ready, ready_falls, enable_falls, cmrst_rises));
+      check(swing > SINE_PEAK / 2, $sformatf("%s: output swing %0.4f V", label, swing));
+      check_code(label);
+    end
+  endtask
+
+  // Source step while awake
+  task automatic step_test();
+    realtime start;
+    string label = "source step while awake";
+    begin_wake(17.0, 3'b011, VIN, 0.0, start);
+    repeat (READY_CYCLE + 4) @(posedge clk);
+    check_sequence(start, label);
+    check_settling(VIN, label);
+
+    mark();
+    source_dc = VIN_STEP;
+    #(SETTLE_WINDOW);
+    check(ready === 1'b1 && ready_falls == 0 && enable_falls == 0 && cmrst_rises == 0,
+          $sformatf("%s: ready %b, ready fell %0d, enable fell %0d, cmrst rose %0d times", label,
+                    ready, ready_falls, enable_falls, cmrst_rises));
+    check(abs(outp - outn - gain * VIN_STEP) <= SETTLED * abs(gain * VIN_STEP), $sformatf(
+          "%s: output %0.6f V, %0.6f V expected", label, outp - outn, gain * VIN_STEP));
+    check_code(label);
+  endtask
+
+  initial begin
+    en = 1'b0;
+    trim = 3'b000;
+    held_code = 3'b000;
+    mark();
+    repeat (4) @(posedge clk);
+    check(!unknown({enable, cmrst, ready, code}), $sformatf("outputs %b %b %b %b after reset", enable,
+                                                           cmrst, ready, code));
+    armed = 1'b1;
+    phase_test();
+    pulse_test();
+    restart_test();
+    trim_test();
+    step_test();
+    check(unsafe_states == 0, $sformatf("%0d states with ready and no bias", unsafe_states));
+    check(unknowns == 0, $sformatf("%0d unknown outputs", unknowns));
+    $display("%0d checks, %0d failed", passed + failed, failed);
+    $finish;
+  end
+
+endmodule
