@@ -3,7 +3,7 @@ cruisefilter passband gain after wake-up
 * period once ready has risen.
 .param code=3 vin_dc=0 vin_peak=0.2 fin=200k ten=300n
 .include benches/inc/macro.inc
-.options abstol=1e-10 chgtol=1e-15 vntol=1e-5
+.options abstol=1e-10 chgtol=1e-15 vntol=1e-5 method=gear
 .include benches/inc/twin.inc
 
 .control

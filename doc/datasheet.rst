@@ -271,8 +271,8 @@ Worst slack at fast, 5% derate (flow), ns                       >= 0        0.14
 Over 8 mismatch samples the cutoff stays within 1.990 to 1.997 MHz at tt,
 2.060 to 2.067 MHz at slow and 1.927 to 1.934 MHz at fast, and HD3 below
 -100.1, -101.4 and -94.6 dBc. The power-down current splits into 0.11 uA for
-the op-amp (``make sleep-branches``, schematic op-amp) and 0.40 uA of cell
-leakage in cf_seq. Asleep at fast the input source delivers 0.061 uA into
+the op-amp (``make sleep-branches``, schematic op-amp) and about 0.46 uA of
+cell leakage in the routed cf_seq. Asleep at fast the input source delivers 0.061 uA into
 the filter.
 
 The same benches with the schematic op-amp (``--schematic``) give pm_dm of

@@ -294,3 +294,13 @@ output was NaN and the first logic bench counted 684 failures. A reduction
 XOR now makes that test. Because a comparison with NaN is always false, the
 logic bench also latches any NaN it sees into its bounds, so that it fails
 every check that uses them.
+
+Function bench stopping at slow on the routed sequencer
+-------------------------------------------------------
+
+With the routed cf_seq in place of the synthesised one, the function bench
+at slow stopped at 0.64 us, near the release of cmrst, with 'timestep too
+small' at the input node. The bench used trapezoidal integration. With gear
+integration, as the wake bench already had, it finishes at every corner in
+about 19 minutes and gives the same gain (0.062 dB at slow, -0.013 dB at tt
+to five digits, -0.101 dB at fast).

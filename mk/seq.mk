@@ -14,5 +14,5 @@ $(SEQ_SYN)/cf_seq.v $(SEQ_SYN)/cf_seq.json &: rtl/cf_seq.sv syn/cf_seq.tcl
 $(SEQ_SYN)/cf_seq.spice: $(SEQ_SYN)/cf_seq.json syn/spice_netlist.py
 	python3 syn/spice_netlist.py $< $(SEQ_CELLS)/spice/sg13g2_stdcell.spice $@
 
-test-seq: $(SEQ_SYN)/cf_seq.v
+test-seq:
 	tests/seq/run.sh
