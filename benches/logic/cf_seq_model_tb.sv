@@ -3,10 +3,8 @@
 
 module cf_seq_model_tb;
 
-  localparam realtime PERIOD = 25.0;
-  localparam int ENABLE_CYCLE = 2;
-  localparam int RELEASE_CYCLE = 14;
-  localparam int READY_CYCLE = 54;
+  `include "cf_seq_dut.svh"
+
   localparam realtime WAKE_LIMIT = 1500.0;
   localparam real SETTLED = 0.01;
   localparam realtime SETTLE_WINDOW = 2000.0;
@@ -16,26 +14,7 @@ module cf_seq_model_tb;
   localparam real SINE_PEAK = 0.1;
   localparam real SINE_HZ = 1e6;
   localparam real TWIN_LIMIT = 1e-9;
-  localparam realtime SLACK = 0.001;
   localparam realtime RUN_LIMIT = 2e6;
-
-  logic       clk;
-  logic       en;
-  logic [2:0] trim;
-  wire        enable;
-  wire        cmrst;
-  wire        ready;
-  wire  [2:0] code;
-
-  cf_seq dut (
-      .clk(clk),
-      .en(en),
-      .trim(trim),
-      .enable(enable),
-      .cmrst(cmrst),
-      .ready(ready),
-      .code(code)
-  );
 
   // Filter and its twin
   // The twin sees the same source, enable and cmrst but keeps the code that
@@ -73,14 +52,7 @@ module cf_seq_model_tb;
   real gain;
   initial gain = filter.R2_OHM / (filter.R1_OHM + filter.RSOURCE_OHM);
 
-  // Clock, falling edges at multiples of PERIOD
-  initial begin
-    clk = 1'b0;
-    forever begin
-      #(PERIOD / 2) clk = 1'b1;
-      #(PERIOD / 2) clk = 1'b0;
-    end
-  end
+  `include "cf_seq_monitors.svh"
 
   // Source
   // The source moves half a model step off the model's grid, so no model
@@ -107,18 +79,6 @@ module cf_seq_model_tb;
     $display("run limit of %0.0f ns reached", RUN_LIMIT);
     $fatal(1);
   end
-
-  // Results
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit condition, input string message);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0.3f ns: %s", $realtime, message);
-    end
-  endtask
 
   // Output transitions since the last mark
   int enable_rises, enable_falls, cmrst_rises, cmrst_falls, ready_rises, ready_falls;
@@ -185,35 +145,6 @@ module cf_seq_model_tb;
     twin_error = upper(twin_error, abs(outp - twin_outp));
     twin_error = upper(twin_error, abs(outn - twin_outn));
   end
-
-  // Ready with the bias off or the op-amp in reset
-  // Zero-delay gates can leave such a state for a delta cycle, so only a
-  // state that lasts 2 ps is counted.
-  wire unsafe = ready && !(enable && !cmrst);
-  int unsafe_states = 0;
-
-  always @(posedge unsafe) begin
-    #(2 * SLACK);
-    if (unsafe) begin
-      unsafe_states++;
-      $display("FAIL at %0.3f ns: ready high with enable %b, cmrst %b", $realtime, enable, cmrst);
-    end
-  end
-
-  // Unknown outputs
-  // Icarus 13 gives $isunknown of a mixed concatenation as 1, so the
-  // reduction XOR stands in for it.
-  function automatic bit unknown(input logic [7:0] value);
-    return (^value) === 1'bx;
-  endfunction
-
-  bit armed = 1'b0;
-  int unknowns = 0;
-  always @(enable or cmrst or ready or code)
-    if (armed && unknown({enable, cmrst, ready, code})) begin
-      unknowns++;
-      $display("FAIL at %0.3f ns: unknown output %b %b %b %b", $realtime, enable, cmrst, ready, code);
-    end
 
   function automatic real abs(input real value);
     return value < 0.0 ? -value : value;

@@ -3,31 +3,12 @@
 
 module cf_seq_reset_tb;
 
-  localparam realtime PERIOD = 25.0;
-  localparam int READY_CYCLE = 54;
+  `include "cf_seq_dut.svh"
 
   // Every output must be known by this falling edge of clk after power-up
   localparam int RESET_EDGES = 2;
 
   localparam realtime RUN_LIMIT = 1e5;
-
-  logic       clk;
-  logic       en;
-  logic [2:0] trim;
-  wire        enable;
-  wire        cmrst;
-  wire        ready;
-  wire  [2:0] code;
-
-  cf_seq dut (
-      .clk(clk),
-      .en(en),
-      .trim(trim),
-      .enable(enable),
-      .cmrst(cmrst),
-      .ready(ready),
-      .code(code)
-  );
 
   // Clock from power-up
   // clk starts high, so its first falling edge comes half a period in and

@@ -43,7 +43,7 @@ simulate() {
     fi
   done
 
-  if ! iverilog -g2012 -o "$out/$variant.vvp" "$@" "$design" "$out/sg13g2_stdcell.v" \
+  if ! iverilog -g2012 -I "$root/benches/logic" -o "$out/$variant.vvp" "$@" "$design" "$out/sg13g2_stdcell.v" \
       "$cells/sg13g2_udp.v" > "$out/$variant.compile.log" 2>&1; then
     cat "$out/$variant.compile.log" >&2
     echo "$variant: compile failed" >&2

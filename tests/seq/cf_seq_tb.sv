@@ -3,78 +3,8 @@
 
 module cf_seq_tb;
 
-  localparam realtime PERIOD = 25.0;
-  localparam int ENABLE_CYCLE = 2;
-  localparam int RELEASE_CYCLE = 14;
-  localparam int READY_CYCLE = 54;
-  localparam realtime SLACK = 0.001;
-
-  logic       clk;
-  logic       en;
-  logic [2:0] trim;
-  wire        enable;
-  wire        cmrst;
-  wire        ready;
-  wire  [2:0] code;
-
-  cf_seq dut (
-      .clk(clk),
-      .en(en),
-      .trim(trim),
-      .enable(enable),
-      .cmrst(cmrst),
-      .ready(ready),
-      .code(code)
-  );
-
-  // Clock, falling edges at multiples of PERIOD
-  initial begin
-    clk = 1'b0;
-    forever begin
-      #(PERIOD / 2) clk = 1'b1;
-      #(PERIOD / 2) clk = 1'b0;
-    end
-  end
-
-  // Results
-  int passed = 0;
-  int failed = 0;
-
-  task automatic check(input bit condition, input string message);
-    if (condition) passed++;
-    else begin
-      failed++;
-      $display("FAIL at %0.3f ns: %s", $realtime, message);
-    end
-  endtask
-
-  // Ready with the bias off or the op-amp in reset
-  // Zero-delay gates can leave such a state for a delta cycle, so only a
-  // state that lasts 2 ps is counted.
-  wire unsafe = ready && !(enable && !cmrst);
-  int unsafe_states = 0;
-
-  always @(posedge unsafe) begin
-    #(2 * SLACK);
-    if (unsafe) begin
-      unsafe_states++;
-      $display("FAIL at %0.3f ns: ready high with enable %b, cmrst %b", $realtime, enable, cmrst);
-    end
-  end
-
-  int unknowns = 0;
-  bit armed = 1'b0;
-  always @(enable or cmrst or ready or code)
-    if (armed && unknown({enable, cmrst, ready, code})) begin
-      unknowns++;
-      $display("FAIL at %0.3f ns: unknown output %b %b %b %b", $realtime, enable, cmrst, ready, code);
-    end
-
-  // Icarus 13 gives $isunknown of a mixed concatenation as 1, so the
-  // reduction XOR stands in for it.
-  function automatic bit unknown(input logic [7:0] value);
-    return (^value) === 1'bx;
-  endfunction
+  `include "cf_seq_dut.svh"
+  `include "cf_seq_monitors.svh"
 
   task automatic sleep(input int cycles);
     en = 1'b0;
