@@ -469,7 +469,12 @@ Power
 The supply current is the current into vdd plus the reference current into
 iref. Active figures come from the active bench (whole macro awake, from a
 transient), sleep figures from the idle bench (en low, clk running at
-40 MHz), each with the extracted op-amp.
+40 MHz), each with the extracted op-amp. The active figure at tt and the
+power-down figure at fast are CI's, on the routed cf_seq. The active
+figures at slow and fast and the power-down figure at tt were run with the
+synthesised cf_seq, before the routed netlist was in place. The two
+netlists differ by 0.063 uA asleep at fast, which is well below the
+resolution of the active figures.
 
 .. list-table::
    :header-rows: 1
