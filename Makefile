@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 CONFIG := signoff/cruisefilter.toml
-LEAVES := cf_opamp cf_rcnet cf_c1bank cf_c2bank
+LEAVES := cf_opamp cf_rcnet cf_c1bank cf_c2bank cf_order
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists sim test check signoff sleep-branches noise-split plots crossings mode-change clean
@@ -22,18 +22,20 @@ include mk/seq.mk
 include mk/flow.mk
 include mk/logic.mk
 include mk/model.mk
+include mk/modes.mk
 
-# whole macro at the typical corner
-sim: all
-	for bench in function wake active; do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+# whole macro at the typical corner, benches side by side, logs in build/sim
+# (the script runs make all itself, with its output in build/sim/build.log)
+sim:
+	CONFIG=$(CONFIG) scripts/sim.sh
 
 test: all test-seq flow-test logic-test model-test
 	python3 tests/measure_tests.py
 	python3 tests/noise_split_test.py
 	$(PYTHON_EXE) tests/kit_rules_test.py
 	python3 tests/biquad_fit_test.py
+	python3 tests/butter3_fit_test.py
+	python3 tests/counts_test.py
 	python3 tests/merge_fingers_test.py
 
 CONFIGS := signoff/cf_opamp.toml $(CONFIG)
@@ -42,14 +44,18 @@ signoff: all
 
 check: test rules signoff
 
-# output noise device by device at the typical corner, extracted op-amp
+# output noise device by device at the typical corner in each response, extracted op-amp
 noise-split: all
-	signoff sim $(CONFIG) noise --corner tt
-	python3 scripts/noise_split.py build/signoff/cruisefilter.sim.noise/spec/noise/tt/run.log
+	signoff sim $(CONFIG) noise --corner tt --samples 0
+	for run in tt tt_bw_0_order_1 tt_bw_1_order_0 tt_bw_1_order_1; do \
+	  echo "$$run"; python3 scripts/noise_split.py build/signoff/cruisefilter.sim.noise/spec/noise/$$run/run.log || exit 1; \
+	done
 
-# datasheet plots (doc/response.png, doc/wake.png, doc/noise.png)
+# datasheet plots (doc/response.png, doc/modes.png, doc/wake.png, doc/noise.png)
 plots: all
 	signoff sim $(CONFIG) response --corner tt
+	signoff sim $(CONFIG) shape --corner tt --samples 0
+	signoff sim $(CONFIG) shape3 --corner tt
 	signoff sim $(CONFIG) wake --corner tt
 	signoff sim $(CONFIG) noise_density --corner tt
 	python3 scripts/plots.py doc

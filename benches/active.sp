@@ -1,5 +1,5 @@
 cruisefilter active supply current, reference included
-.param code=3 vin_dc=0 vin_peak=0 fin=200k ten=300n
+.param code=3 bw=0 order=0 vin_dc=0 vin_peak=0 fin=200k ten=300n
 .include benches/inc/macro.inc
 .options abstol=1e-10 chgtol=1e-15 vntol=1e-5
 

@@ -1,10 +1,12 @@
 cruisefilter passband gain after wake-up
 * The 200 kHz tone runs from the start, and the gain is read over one whole
 * period once ready has risen.
-.param code=3 vin_dc=0 vin_peak=0.2 fin=200k ten=300n
+.param code=3 bw=0 order=0 vin_dc=0 vin_peak=0.2 fin=200k ten=300n
 .include benches/inc/macro.inc
 .options abstol=1e-10 chgtol=1e-15 vntol=1e-5 method=gear
 .include benches/inc/twin.inc
+.include benches/inc/counts.inc
+.csparam function_start={ten + (ready_cycle + 2)*25n} function_stop={ten + (ready_cycle + 2)*25n + 5u}
 
 .control
 set num_threads=1
@@ -14,8 +16,8 @@ set trim_outn = toutn
 .include benches/inc/trim_search.inc
 .control
 set hd3_freq = 200k
-tran 2n 6.8u 1.8u 2n uic
-meas tran ready_at_end find v(ready) at=6.8u
+tran 2n $&function_stop $&function_start 2n uic
+meas tran ready_at_end find v(ready) at=$&function_stop
 .endc
 .include benches/inc/hd3.inc
 .control

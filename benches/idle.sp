@@ -1,5 +1,5 @@
 cruisefilter power-down current with the clock running
-.param code=0 vin_dc=0 vin_peak=0 fin=200k ten=1
+.param code=0 bw=0 order=0 vin_dc=0 vin_peak=0 fin=200k ten=1
 .include benches/inc/macro.inc
 
 .control

@@ -10,7 +10,7 @@ prepare_cells "$out" || exit 1
 
 failures=0
 for variant in rtl netlist routed; do
-  summary=$(simulate $variant "$out" '^[0-9]+ checks, [0-9]+ failed$' \
+  summary=$(simulate $variant "$out" '^[0-9]+ checks, [0-9]+ failed$' cf_seq_model_tb \
       "$root/benches/logic/cf_seq_model_tb.sv" "$root/model/cf_filter_rnm.sv") || exit 1
   echo "$variant: $summary"
   set -- $summary

@@ -1,5 +1,5 @@
 cruisefilter output noise density and its main contributors after trim
-.param code=3 vin_dc=0 vin_peak=0 fin=200k
+.param code=3 bw=0 order=0 vin_dc=0 vin_peak=0 fin=200k
 .include benches/inc/filter.inc
 
 .control

@@ -1,5 +1,5 @@
 cf_opamp asleep, supply current and its branches from vdd
-.param code=3 vin_dc=0 vin_peak=0 fin=200k
+.param code=3 bw=0 order=0 vin_dc=0 vin_peak=0 fin=200k
 .include benches/inc/drive.inc
 vmeas vdd vdda 0
 
@@ -9,11 +9,8 @@ ren enpin en 1k
 vrst rstpin 0 {vdd}
 rrst rstpin cmrst 1k
 
-* network and trim banks at the mid code
-xnet inp inn ap an sump sumn outp outn cmref 0 cf_rcnet
-xc1bank ap an t0 t1 t2 vdd 0 cf_c1bank
-xc2bankp sump outn t0 t1 t2 vdd 0 cf_c2bank
-xc2bankn sumn outp t0 t1 t2 vdd 0 cf_c2bank
+* network, trim banks and order capacitors at the mid code
+.include benches/inc/network.inc
 
 xop vdda 0 sump sumn outp outn outp outn cmref s1 s1 iref en cmrst cf_opamp
 

@@ -10,7 +10,7 @@ prepare_cells "$out" || exit 1
 
 unknown=0
 for variant in rtl netlist routed; do
-  summary=$(simulate $variant "$out" '^unknown outputs: [0-9]+ of 6$' \
+  summary=$(simulate $variant "$out" '^unknown outputs: [0-9]+ of 8$' cf_seq_reset_tb \
       "$root/benches/logic/cf_seq_reset_tb.sv") || exit 1
   echo "$variant: $summary"
   set -- $summary

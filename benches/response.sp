@@ -1,5 +1,5 @@
 cruisefilter response at every trim code
-.param code=0 vin_dc=0 vin_peak=0 fin=200k
+.param code=0 bw=0 order=0 vin_dc=0 vin_peak=0 fin=200k
 .include benches/inc/filter.inc
 
 .control

@@ -2,21 +2,21 @@ cruisefilter loop stability with the network and 2 pF loads in place
 * cf_filter's connections, with a probe pair between the op-amp outputs and
 * all that they drive (sense ports included), and a probe in the first
 * stage's own common-mode loop between stage1cm and loadgate.
-.param code=3 vin_dc=0 vin_peak=0 fin=200k
+.param code=3 bw=0 order=0 vin_dc=0 vin_peak=0 fin=200k
 .include benches/inc/drive.inc
 
 * the other leaves, for a configuration that lists only the op-amp
 .include $ROOT/build/netlist/cf_rcnet.spice
 .include $ROOT/build/netlist/cf_c1bank.spice
 .include $ROOT/build/netlist/cf_c2bank.spice
+.include $ROOT/build/netlist/cf_order.spice
 
-xnet inp inn ap an sump sumn outp outn cmref 0 cf_rcnet
-xc1bank ap an t0 t1 t2 vdd 0 cf_c1bank
-xc2bankp sump outn t0 t1 t2 vdd 0 cf_c2bank
-xc2bankn sumn outp t0 t1 t2 vdd 0 cf_c2bank
+.include benches/inc/network.inc
 xamp vdd 0 sump sumn xoutp xoutn outp outn cmref s1x s1y iref en cmrst cf_opamp
 cwap ap 0 20f
 cwan an 0 20f
+cwmp mp 0 20f
+cwmn mn 0 20f
 cwsp sump 0 10f
 cwsn sumn 0 10f
 cwop outp 0 25f

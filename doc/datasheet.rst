@@ -1,19 +1,22 @@
 cruisefilter datasheet
 ======================
 
-cruisefilter is a fully differential second-order Butterworth low-pass filter
-for the channel of a low-power receiver, on IHP SG13G2 at 1.2 V. It has a
-2 MHz cutoff and 0 dB of passband gain. One Rauch (multiple-feedback) biquad of
-rppd resistors and cap_cmim capacitors sits around one fully differential
-two-stage Miller op-amp, and a 3-bit capacitor trim takes out the process
-spread. A small sequencer wakes the filter from power-down in 1.34 us. The main
-figure is the integrated output noise over the channel.
+cruisefilter is a fully differential Butterworth low-pass filter for the
+channel of a low-power receiver, on IHP SG13G2 at 1.2 V. Its default response
+is second order with a 2 MHz cutoff and 0 dB of passband gain, and two pins
+select a 1 MHz cutoff (bw) and a third-order response (order). One Rauch
+(multiple-feedback) biquad of rppd resistors and cap_cmim capacitors sits
+around one fully differential two-stage Miller op-amp, a floating capacitor
+in the middle of its input resistor adds the third-order pole, and a 3-bit
+capacitor trim takes out the process spread. A small sequencer wakes the
+filter from power-down in 1.34 to 2.24 us, depending on the response. The
+main figure is the integrated output noise over the channel.
 
 Every figure here names the bench of ``signoff/cruisefilter.toml`` that made
 it and its view: the extracted op-amp or its schematic, the real-number
-model, or cf_seq as RTL, synthesised or routed netlist. The network and the
-trim banks are schematic in every run, and the macro benches simulate the
-routed cf_seq. The runs
+model, or cf_seq as RTL, synthesised or routed netlist. The network, the
+trim banks and the order capacitors are schematic in every run, and the
+macro benches simulate the routed cf_seq. The runs
 are ``signoff sim signoff/cruisefilter.toml BENCH --corner CORNER`` of each
 bench on the commit that carries this page, the same decks that ``signoff
 run`` judges in CI. The corners are tt (1.2 V, 27 C), slow (ss, rppd and cap_cmim wcs,
@@ -43,6 +46,14 @@ Ports
      - in
      - Capacitor trim code, sampled while en is low and held from the bias
        release
+   * - bw
+     - in
+     - 1 MHz cutoff when high, 2 MHz when low. Sampled with the trim code,
+       so a change takes effect at the next wake-up.
+   * - order
+     - in
+     - Third-order response when high, second order when low. Sampled with
+       the trim code, like bw.
    * - clk
      - in
      - 40 MHz clock, which may run during power-down
@@ -53,8 +64,9 @@ Ports
        the source needs 0.3 V of headroom at slow.
    * - ready
      - out
-     - High 54 clock cycles after en rises, when the output has settled.
-       It is a count and does not monitor the bias.
+     - High a number of clock cycles after en rises that depends on the
+       response (54 to 90, see the wake-up timing), when the output has
+       settled. It is a count and does not monitor the bias.
    * - vdd, vss
      - supply
      - 1.2 V nominal, 1.14 to 1.26 V
@@ -79,33 +91,139 @@ the opposite output. The gain is R2/R1 and w0^2 = 1/(R2 R3 C1 C2). The cmref
 divider (100 kohm per side from the input pins) loads the 1 kohm source by
 1%, so with an ideal op-amp C1/C2 would be 4.02 rather than 4, with R3/R2 at
 0.497. The op-amp's finite GBW adds phase in the loop and lifts Q from 0.707
-to 0.735, so C1/C2 is drawn at 3.72. Q goes as the square root of C1/C2, and
-the product C1 C2 was set so that code 3 lands on 2.0 MHz at tt. A fit of the
-trimmed response from 10 kHz to twice the cutoff (shape bench,
-``scripts/biquad_fit.py``) gives Q = 0.706 at tt, 0.709 at slow and 0.705 at
-fast on the extracted op-amp.
+to 0.735, so C1/C2 is drawn at 3.63 (18.26 pF against 5.03 pF per side at
+nominal). Q goes as the square root of C1/C2, and the product C1 C2 was set
+so that code 3 lands on 2.0 MHz at tt. R1 is tapped at node M, about 40% of
+the way from the input, where the third-order capacitor C3 hangs.
+
+Every resistor is two parallel rppd strings, 2 um wide. bw cuts one string
+of each with an NMOS switch where the swing is least: at node A for R1 and
+R2, at the summing node for R3. The second R1 string has its own tap, joined
+to M by a switch of 0.1% of the string, because M carries about half the
+output swing. The 1 kohm source does not double with the rest, so the first
+R1a string is 2 R1a plus the source rather than 2 R1a.
 
 .. list-table::
    :header-rows: 1
 
    * - Element
-     - Device
-     - Value at tt
-   * - R1
-     - rppd 2/78.295 um
-     - 10.153 kohm on chip, plus the 1 kohm source
+     - Strings (rppd, 2 um wide)
+     - 2 MHz
+     - 1 MHz
+   * - R1a, input to M
+     - 9.19 kohm and 7.40 kohm
+     - 4.10 kohm
+     - 9.19 kohm
+   * - R1b, M to A
+     - 12.10 kohm twice
+     - 6.05 kohm
+     - 12.10 kohm
    * - R2
-     - rppd 2/86.815 um
-     - 11.254 kohm
+     - 22.5 kohm twice
+     - 11.25 kohm
+     - 22.5 kohm
    * - R3
-     - rppd 2/43.055 um
-     - 5.599 kohm
-   * - C1 (between A+ and A-)
-     - 7.46 pF fixed, 1.22 pF units to vss per side
-     - 9.36 pF at nominal
-   * - C2 (per side)
-     - 4.02 pF fixed, 0.327 pF units
-     - 5.03 pF at nominal
+     - 11.2 kohm twice
+     - 5.60 kohm
+     - 11.2 kohm
+
+The string switches are LV NMOS of 0.25 um length in 10 um fingers, sized at
+ss, 1.14 V and -20 C, where they have about 0.2 V of overdrive: 160 um at M
+(19 ohm), 50 um for R1b and 30 um for R2 at A, 60 um for R3 at the summing
+node (each under 0.5% of its string). A thick-oxide inverter in cf_rcnet
+turns bw into their gate drive.
+
+The capacitors are C(code) = C(nominal) (0.80 + 0.065 code), single-ended
+values per side (a floating capacitor between the halves counts twice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Where
+     - In
+     - Nominal
+   * - C1
+     - 7.27 pF floating between A+ and A- in cf_rcnet, 1.187 pF units to vss
+       per side in cf_c1bank
+     - always
+     - 18.26 pF
+   * - C1's 1 MHz addition
+     - 0.53 pF floating in cf_rcnet, not trimmed
+     - bw high
+     - 1.06 pF
+   * - C1's third-order addition
+     - 3.17 pF floating and 0.258 pF floating units in cf_order
+     - order high
+     - 7.92 pF
+   * - C2, third-order part
+     - 2.24 pF per side in cf_rcnet, 0.182 pF units in cf_c2bank
+     - always
+     - 2.80 pF
+   * - C2, second-order part
+     - 1.78 pF per side and 0.145 pF units in cf_order
+     - order low
+     - 2.23 pF
+   * - C3 at M
+     - 13.40 pF floating and 1.090 pF floating units in cf_order
+     - order high
+     - 33.5 pF
+
+A switched part of C1 or C3 has a switch at each plate, and its unused
+plates are held at cmref (the input common mode), so that the open switches
+see no drain-source voltage. The parts of C2 are switched at the summing
+node, and an unused one is shorted to its output.
+
+Responses
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bw
+     - order
+     - Response
+     - Cutoff
+   * - 0
+     - 0
+     - second-order Butterworth (default)
+     - 2 MHz
+   * - 0
+     - 1
+     - third-order Butterworth
+     - 2 MHz
+   * - 1
+     - 0
+     - second-order Butterworth
+     - 1 MHz
+   * - 1
+     - 1
+     - third-order Butterworth
+     - 1 MHz
+
+bw doubles every resistor and keeps the capacitors, the trim and the op-amp,
+so the loop's feedback at high frequency, the load and the trim code stay
+those of the 2 MHz mode. The op-amp lifts Q less at 1 MHz, though: with the
+2 MHz predistortion the 1 MHz mode came out at Q = 0.704 against 0.724 at
+2 MHz (design failures). bw therefore adds 5.8% to C1, which puts the fitted
+Q of both bandwidths within 1% of 0.707 at every corner.
+
+order makes the section 1/((1 + s/wc)(1 + s/wc + (s/wc)^2)). C3 at M with the
+input part of R1 gives the real pole, and the biquad's Q rises to 1 with C1
+raised to 26.2 pF and C2 lowered to 2.80 pF per side. The values were solved
+from the node equations around a one-pole op-amp fitted to the extracted
+op-amp at tt, for the least departure from the ideal response in both
+bandwidths, and then checked on the transistors. The shape bench's third-order
+fit (``scripts/butter3_fit.py``) compares the trimmed response with the ideal
+one at the measured cutoff from 0.1 fc to fc, and reads the attenuation at
+10 fc.
+
+In third order the feedback factor C2/(C2 + Csum) falls, so the differential
+margin rises, while R3's noise returns to the output through the smaller C2
+and the op-amp's noise gain rises to about 3. The third-order noise is
+therefore the modes' thinnest row, and it does not reach the 90 uVrms stretch.
+In the 1 MHz modes the resistor noise density doubles over half the band, so
+the noise stays near the 2 MHz figure.
 
 Trim procedure
 --------------

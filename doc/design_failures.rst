@@ -1,9 +1,9 @@
 Design failures
 ===============
 
-Each entry is a first attempt that failed during the first cut, with what
-caused it and what fixed it. Figures are from schematic runs in ngspice at
-the corner named.
+Each entry is a first attempt that failed, with what caused it and what
+fixed it. Figures are from ngspice runs at the corner named, on the
+schematic network and the op-amp as it was at the time.
 
 Filter gain short with the planned R1
 -------------------------------------
@@ -304,3 +304,59 @@ small' at the input node. The bench used trapezoidal integration. With gear
 integration, as the wake bench already had, it finishes at every corner in
 about 19 minutes and gives the same gain (0.062 dB at slow, -0.013 dB at tt
 to five digits, -0.101 dB at fast).
+
+Q of the two bandwidths apart
+-----------------------------
+
+With the C1/C2 predistortion moved to a compromise between the bandwidths
+(C2 2% smaller), the shape bench at tt gave Q = 0.724 in the 2 MHz mode and
+0.704 in the 1 MHz mode, on the extracted op-amp. The lift from the
+op-amp's finite GBW differs by 0.020 between the bandwidths, against about
+0.013 by hand, and no single predistortion holds both within 1% of 0.707.
+C2 went back to 5.03 pF, and bw now switches in 5.8% more C1 (C1WA and C1WB
+in cf_rcnet). Q is 0.707 in both modes at tt, and within 0.7045 to 0.7133
+at every corner.
+
+Cutoff low after the switches went in
+-------------------------------------
+
+With the string switches, the order capacitors' switches and the new C2
+split in place, the default mode's cutoff at tt and code 3 fell from 1.997
+to 1.941 MHz, 2.8% low, from about 0.1 pF of switch junctions on each of
+A, M and the summing nodes and the restored C2. Every capacitor was scaled
+by 0.9735, which brought it to 1.995 MHz and the other responses within 1.7%
+of their cutoff at code 3.
+
+Unused order capacitors leaking from the input
+----------------------------------------------
+
+The plates of an unused C3 or C1 addition were first held at vss. The open
+plate switches then saw 0.45 V from drain to source, and asleep at fast the
+input source delivered 1.64 uA into the filter (0.016 uA without them). The
+keepers now hold those plates at cmref, the input common mode, so the open
+switches see no voltage.
+
+Thin wake-up margin in the 1 MHz third-order mode
+-------------------------------------------------
+
+The counts were first set from cf_filter's 1% settling at fast and 85 C plus
+about 15%. In the 1 MHz third-order mode the macro's wake bench at fast then
+read 0.79% at ready (count 80, 1.99 us), since the ringing of the Q = 1
+section decays slowly and the peaks near ready stay close to 1%. The count
+is now 90 (2.24 us).
+
+Final values lost between analyses
+----------------------------------
+
+The wake and settle benches first took their final values from vectors made
+after the twin's operating point. ngspice keeps such vectors in the plot of
+that analysis, so the transient that followed could not see them and every
+error figure failed. The values now pass through control variables.
+
+Trim search without a target
+----------------------------
+
+The trim search compares each code's cutoff with the mode's target,
+mode_fc. A deck without it printed ngspice errors and still finished with
+trim_code = -1. The search now stops with an error when no code was chosen,
+and a known-answer case (tests/cases/trim_no_target.sp) must fail.

@@ -156,3 +156,72 @@ that held for the plan, its fix and the test or run that covers it.
        are not, and the drawn op-amp keeps its CMFB tails saturated at slow.
      - operating point at slow on the extracted op-amp (datasheet, bias
        tree)
+
+Review of the modes
+-------------------
+
+The two modes (bw for a 1 MHz cutoff, order for a third-order response) were
+reviewed before they were built, with a nodal model of the half circuit
+fitted to the datasheet. N5 concerns the macro's floorplan and is taken up
+when the macro is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - With R1 tapped at M, a cut of the second R1 string at node A alone
+       leaves both R1a strings in parallel at M in the 1 MHz third-order
+       mode (gain +2.1 dB, cutoff +15%). A switch at M sees half the output
+       swing, and at 0.5% of its string it would give about -67 dBc of HD3
+       at slow.
+     - serious
+     - The second R1 string has its own tap, joined to M by MR1M (160/0.25
+       um, 19 ohm at ss, 1.14 V and -20 C, 0.1% of its string), and is cut
+       at A as well (MR1A).
+     - hd3 rows at slow in every response (hd3, hd3_order, hd3_bw,
+       hd3_bw_order), and HD3 against swing in each mode (``make
+       hd3-swing``, doc/records.rst)
+   * - N2
+     - A C1/C2 predistortion made for 2 MHz leaves the 1 MHz mode at
+       Q = 0.693, on the row's floor, because the op-amp lifts Q half as
+       much at 1 MHz.
+     - moderate
+     - Measured on the transistors, the lift differs by 0.020 between the
+       bandwidths, more than a predistortion between them can hold within
+       1%. bw therefore adds 5.8% to C1 (C1WA and C1WB in cf_rcnet), and the
+       2 MHz predistortion stays.
+     - rows q and q_bw at every corner (0.7045 to 0.7133)
+   * - N3
+     - In third order C2 falls to 2.8 pF, so R3's noise returns through it
+       at twice the second-order share and the op-amp's noise gain is 3.0
+       (about 103 uVrms at tt by hand).
+     - moderate
+     - Budget restated with R3 as the main term. The third-order modes do
+       not reach the 90 uVrms stretch.
+     - noise rows in each response at every corner, and the noise split in
+       each order (``make noise-split``, datasheet)
+   * - N4
+     - Nine macro wake runs and 54 filter runs for the new responses take CI
+       past its aim.
+     - moderate
+     - Each mode's wake row runs on the macro at fast alone. At tt and slow
+       the settle bench drives cf_filter's en and cmrst at the counted times
+       and judges its output at the counted ready. The wake benches end six
+       cycles after ready, with the final value from the awake twin's
+       operating point.
+     - rows wake_ready and wake_error of each mode at fast, settle rows at
+       tt and slow, and the macro at tt and slow (``make wake-modes``,
+       doc/records.rst)
+   * - N6
+     - Counts set at slow leave the third-order modes 1.8% and 2.0% off
+       final at fast and 85 C, where the trimmed filter settles last.
+     - moderate
+     - The counts are set from the settling of cf_filter at fast and 85 C
+       and checked at slow.
+     - wake rows at fast in each mode, settle rows at slow

@@ -37,9 +37,14 @@ export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Clock tree
-# The Liberty fanout limit of 8 also binds the tree's leaves.
+# The Liberty fanout limit of 8 also binds the tree's leaves. CTS_ARGS
+# replaces the stock argument list, so it repeats both settings, and it keeps
+# out the dummy loads that CTS adds to balance the tree. Such an inverter
+# drives nothing and only costs current.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers $(CTS_BUF_DISTANCE) \
+  -sink_clustering_size $(CTS_CLUSTER_SIZE) -dont_use_dummy_load
 
 # Fill
 # No decap cells, and the fill is placed before detailed routing.

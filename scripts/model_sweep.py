@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
-"""Model cutoff at every trim code over process, supply and temperature.
+"""Model cutoff at every trim code over process, supply and temperature, in every mode.
 
 usage: model_sweep.py TEMPLATE_DIR OUT_DIR
 
 TEMPLATE_DIR holds header.spice and cells.spice of a signoff run of the model
-bench at tt. Each process corner gets the transistor trim search at 27 C and
-1.2 V, and each of its supply and temperature points gets the op-amp run at the
-trimmed code and the network run at every code. The model then runs at every
-code with the parameters of its own point.
+bench at tt. Each process corner and mode gets the transistor trim search at
+27 C and 1.2 V. Each of its supply and temperature points gets the network run
+at every code for each bw, and the op-amp run at the trimmed code of each mode.
+The model then runs at every code and mode with the parameters of its own point.
 """
 import csv
 import os
@@ -25,17 +25,27 @@ PROCESSES = (("tt", "typ"), ("ss", "wcs"), ("ff", "bcs"))
 SUPPLIES = (1.14, 1.2, 1.26)
 TEMPERATURES = (-20, 27, 85)
 CODES = tuple(range(8))
+MODES = ((0, 0), (0, 1), (1, 0), (1, 1))
 TRIM_VDD = 1.2
 TRIM_TEMP = 27
-CUTOFF_LOW_MHZ = 1.84
-CUTOFF_HIGH_MHZ = 2.16
+CUTOFF_RANGE_MHZ = {0: (1.84, 2.16), 1: (0.92, 1.08)}
+BLOCK_JOBS = 2
 MODEL_JOBS = 2
 
 TRIM_LINE = re.compile(r"^trim code (\S+) f3db_hz (\S+)\s*$")
+NETWORK_CODE = re.compile(r"^\s*network_code\s*=\s*(\S+)\s*$")
 
 
 class SweepError(Exception):
     pass
+
+
+def mode_name(mode):
+    return f"bw{mode[0]}_order{mode[1]}"
+
+
+def mode_dict(mode):
+    return {"bw": mode[0], "order": mode[1]}
 
 
 def corner_header(template, mos, passives, vdd, temp):
@@ -79,6 +89,29 @@ def trim_frequencies(text):
     return found
 
 
+def network_blocks(text, codes):
+    """Network figures of each code from a run of the network deck over codes."""
+    blocks = {}
+    current = None
+    for line in text.splitlines():
+        match = NETWORK_CODE.match(line)
+        if match:
+            try:
+                current = int(match.group(1))
+            except ValueError:
+                raise SweepError(f"unreadable network code: {line.strip()}") from None
+            if current not in codes or current in blocks:
+                raise SweepError(f"unexpected network code: {line.strip()}")
+            blocks[current] = []
+        elif current is not None:
+            blocks[current].append(line)
+    missing = [code for code in codes if code not in blocks]
+    if missing:
+        raise SweepError("the network run gives no block for code " + ", ".join(map(str, missing)))
+    return {code: bench.parse_figures("\n".join(lines), bench.NETWORK_FIGURES)
+            for code, lines in blocks.items()}
+
+
 def value_range(values):
     """Lowest and highest of the values, None where there are none."""
     values = [value for value in values if value is not None]
@@ -94,89 +127,111 @@ def prepare(folder, header_text, netlist):
     bench.write_setup(folder, header, netlist, os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
-def block_runs(template, netlist, out):
-    """Transistor trim search and block runs; returns trims and points."""
-    trims = {}
-    points = {}
-    for mos, passives in PROCESSES:
-        process = f"{mos}_{passives}"
-        try:
-            folder = out / process / "trim"
-            prepare(folder, corner_header(template, mos, passives, TRIM_VDD, TRIM_TEMP), netlist)
-            figures = bench.run_deck(folder, "cutoff", bench.CUTOFF_FIGURES)
-            code = bench.trim_code(figures)
-            log = (folder / "cutoff.log").read_text(errors="replace")
-            trims[process] = {"code": code, "hertz": trim_frequencies(log)}
-        except (bench.BenchError, SweepError, OSError) as error:
-            trims[process] = {"error": f"trim search: {error}"}
-        print(f"{process} trim: {trims[process].get('code', trims[process].get('error'))}",
-              flush=True)
-
-        for vdd in SUPPLIES:
-            for temp in TEMPERATURES:
-                point = {"networks": {}, "errors": {}}
-                points[(process, vdd, temp)] = point
-                if "error" in trims[process]:
-                    point["error"] = "no trim code"
-                    continue
-                base = out / process / f"{vdd}V_{temp}C"
-                try:
-                    header_text = corner_header(template, mos, passives, vdd, temp)
-                    prepare(base / "opamp", header_text, netlist)
-                    point["opamp"] = bench.run_deck(base / "opamp", "opamp", bench.OPAMP_FIGURES,
-                                                    trims[process]["code"])
-                except (bench.BenchError, SweepError, OSError) as error:
-                    point["error"] = f"op-amp: {error}"
-                    continue
-                for step in CODES[1:]:
-                    try:
-                        prepare(base / f"network{step}", header_text, netlist)
-                        point["networks"][step] = bench.run_deck(
-                            base / f"network{step}", "network", bench.NETWORK_FIGURES, step)
-                    except (bench.BenchError, OSError) as error:
-                        point["errors"][step] = f"network: {error}"
-                print(f"{process} {vdd} V {temp} C: blocks done", flush=True)
-    return trims, points
-
-
-def model_row(out, trims, points, key, code):
-    process, vdd, temp = key
+def trim_run(template, netlist, out, process, mode):
     mos, passives = process.split("_")
-    row = {"process": mos, "passives": passives, "vdd_v": vdd, "temp_c": temp, "code": code,
-           "trimmed": "", "model_f3db_mhz": "", "transistor_f3db_mhz": "", "error_pct": "",
-           "a0_db": "", "gbw_mhz": "", "csum_pf": "", "r1_ohm": "", "r2_ohm": "", "r3_ohm": "",
-           "c1_pf": "", "c2_pf": "", "status": "ok"}
-    point = points[key]
-    trim = trims[process]
+    try:
+        folder = out / process / mode_name(mode) / "trim"
+        prepare(folder, corner_header(template, mos, passives, TRIM_VDD, TRIM_TEMP), netlist)
+        figures = bench.run_deck(folder, "cutoff", bench.CUTOFF_FIGURES, mode_dict(mode))
+        code = bench.trim_code(figures)
+        log = (folder / "cutoff.log").read_text(errors="replace")
+        result = {"code": code, "hertz": trim_frequencies(log)}
+    except (bench.BenchError, SweepError, OSError) as error:
+        result = {"error": f"trim search: {error}"}
+    print(f"{process} {mode_name(mode)} trim: {result.get('code', result.get('error'))}", flush=True)
+    return result
+
+
+def network_run(template, netlist, out, point, bw):
+    process, vdd, temp = point
+    mos, passives = process.split("_")
+    folder = out / process / f"{vdd}V_{temp}C" / f"network_bw{bw}"
+    try:
+        prepare(folder, corner_header(template, mos, passives, vdd, temp), netlist)
+        text = bench.run_deck(folder, "network", None, {"bw": bw, "order": 0}, CODES[1], CODES[-1])
+        return {"codes": network_blocks(text, CODES[1:])}
+    except (bench.BenchError, SweepError, OSError) as error:
+        return {"error": f"network: {error}"}
+
+
+def opamp_run(template, netlist, out, point, mode, code):
+    process, vdd, temp = point
+    mos, passives = process.split("_")
+    folder = out / process / f"{vdd}V_{temp}C" / f"opamp_{mode_name(mode)}"
+    try:
+        prepare(folder, corner_header(template, mos, passives, vdd, temp), netlist)
+        return {"figures": bench.run_deck(folder, "opamp", bench.OPAMP_FIGURES, mode_dict(mode), code)}
+    except (bench.BenchError, SweepError, OSError) as error:
+        return {"error": f"op-amp: {error}"}
+
+
+def block_runs(template, netlist, out):
+    """Transistor trim searches, then the network and op-amp runs of every point."""
+    trims = {}
+    with ThreadPoolExecutor(max_workers=BLOCK_JOBS) as pool:
+        jobs = {(process, mode): pool.submit(trim_run, template, netlist, out, process, mode)
+                for process in (f"{mos}_{passives}" for mos, passives in PROCESSES) for mode in MODES}
+        trims = {key: job.result() for key, job in jobs.items()}
+
+    points = [(f"{mos}_{passives}", vdd, temp) for mos, passives in PROCESSES
+              for vdd in SUPPLIES for temp in TEMPERATURES]
+    with ThreadPoolExecutor(max_workers=BLOCK_JOBS) as pool:
+        network_jobs = {(point, bw): pool.submit(network_run, template, netlist, out, point, bw)
+                        for point in points for bw in (0, 1)}
+        opamp_jobs = {(point, mode): pool.submit(opamp_run, template, netlist, out, point, mode,
+                                                 trims[(point[0], mode)]["code"])
+                      for point in points for mode in MODES if "code" in trims[(point[0], mode)]}
+        networks = {key: job.result() for key, job in network_jobs.items()}
+        opamps = {key: job.result() for key, job in opamp_jobs.items()}
+    for point, mode in ((point, mode) for point in points for mode in MODES):
+        if (point, mode) not in opamps:
+            opamps[(point, mode)] = {"error": "no trim code"}
+    return trims, networks, opamps
+
+
+def model_row(out, trims, networks, opamps, key, code):
+    point, mode = key
+    process, vdd, temp = point
+    mos, passives = process.split("_")
+    row = {"process": mos, "passives": passives, "bw": mode[0], "order": mode[1], "vdd_v": vdd,
+           "temp_c": temp, "code": code, "trimmed": "", "model_f3db_mhz": "", "transistor_f3db_mhz": "",
+           "error_pct": "", "a0_db": "", "gbw_mhz": "", "csum_pf": "", "r1a_ohm": "", "r1b_ohm": "",
+           "r2_ohm": "", "r3_ohm": "", "c1_pf": "", "c2_pf": "", "c3_pf": "", "status": "ok"}
+    trim = trims[(process, mode)]
     if "code" in trim:
         row["trimmed"] = "yes" if code == trim["code"] else ""
+    opamp = opamps[key]
+    network = networks[(point, mode[0])]
     step = bench.step_code(code)
-    if "error" in point:
-        row["status"] = f"failed: {point['error']}"
-        return row
-    if step not in point["networks"]:
-        row["status"] = f"failed: {point['errors'].get(step, 'no network run')}"
-        return row
+    for block in (opamp, network):
+        if "error" in block:
+            row["status"] = f"failed: {block['error']}"
+            return row
     try:
-        parameters = bench.model_parameters(point["opamp"], point["networks"][step], code)
-        folder = out / process / f"{vdd}V_{temp}C" / "model"
+        parameters = bench.model_parameters(opamp["figures"], network["codes"][step], code, mode_dict(mode))
+        folder = out / process / f"{vdd}V_{temp}C" / f"model_{mode_name(mode)}"
         folder.mkdir(parents=True, exist_ok=True)
-        figures = bench.run_model(folder, parameters, code, with_q=False, name=f"code{code}")
+        figures = bench.run_model(folder, parameters, code, with_q=False, name=f"code{code}",
+                                  bw=mode[0], order=mode[1])
     except (bench.BenchError, OSError) as error:
         row["status"] = f"failed: model: {error}"
         return row
 
     model_mhz = figures["f3db_hz"] / 1e6
+    band = "_BW" if mode[0] else ""
+    c1, c2, c3 = bench.capacitors_at(parameters, code, mode_dict(mode))
     row.update({
         "model_f3db_mhz": f"{model_mhz:.4f}",
-        "a0_db": f"{point['opamp']['dc_gain_db']:.2f}",
-        "gbw_mhz": f"{point['opamp']['gbw_mhz']:.2f}",
+        "a0_db": f"{opamp['figures']['dc_gain_db']:.2f}",
+        "gbw_mhz": f"{opamp['figures']['gbw_mhz']:.2f}",
         "csum_pf": f"{parameters['CSUM_F'] * 1e12:.3f}",
-        "r1_ohm": f"{parameters['R1_OHM']:.1f}",
-        "r2_ohm": f"{parameters['R2_OHM']:.1f}",
-        "r3_ohm": f"{parameters['R3_OHM']:.1f}",
-        "c1_pf": f"{(parameters['C1_BASE_F'] + code * parameters['C1_STEP_F']) * 1e12:.4f}",
-        "c2_pf": f"{(parameters['C2_BASE_F'] + code * parameters['C2_STEP_F']) * 1e12:.4f}",
+        "r1a_ohm": f"{parameters[f'R1A{band}_OHM']:.1f}",
+        "r1b_ohm": f"{parameters[f'R1B{band}_OHM']:.1f}",
+        "r2_ohm": f"{parameters[f'R2{band}_OHM']:.1f}",
+        "r3_ohm": f"{parameters[f'R3{band}_OHM']:.1f}",
+        "c1_pf": f"{c1 * 1e12:.4f}",
+        "c2_pf": f"{c2 * 1e12:.4f}",
+        "c3_pf": "" if c3 is None else f"{c3 * 1e12:.4f}",
     })
     if vdd == TRIM_VDD and temp == TRIM_TEMP and "hertz" in trim:
         transistor_mhz = trim["hertz"][code] / 1e6
@@ -187,44 +242,46 @@ def model_row(out, trims, points, key, code):
 
 def summary(rows, trims, seconds):
     lines = ["Model cutoff sweep (generated by scripts/model_sweep.py)", ""]
-    for mos, passives in PROCESSES:
-        process = f"{mos}_{passives}"
-        trim = trims[process]
-        lines.append(f"{mos} with {passives} passives: "
-                     + (f"trim code {trim['code']}" if "code" in trim else trim["error"]))
-        lines.append("model f3db in MHz, * marks the trimmed code")
-        lines.append("  vdd  temp " + "".join(f"{code:>9}" for code in CODES))
-        own = [row for row in rows if row["process"] == mos]
-        for vdd in SUPPLIES:
-            for temp in TEMPERATURES:
-                cells = []
-                for code in CODES:
-                    row = next(r for r in own if r["vdd_v"] == vdd and r["temp_c"] == temp
-                               and r["code"] == code)
-                    text = row["model_f3db_mhz"] or "failed"
-                    cells.append(f"{text}{'*' if row['trimmed'] else ' '}".rjust(9))
-                lines.append(f"{vdd:5.2f} {temp:5d} " + "".join(cells))
-        at_trim = [row for row in own if row["transistor_f3db_mhz"]]
-        if at_trim:
-            lines.append("transistors at 27 C and 1.2 V, MHz".ljust(23) + "".join(
-                f"{row['transistor_f3db_mhz']:>9} " for row in at_trim))
-            lines.append("model error there, %".ljust(23) + "".join(
-                f"{row['error_pct']:>9} " for row in at_trim))
-            errors = value_range([abs(float(row["error_pct"])) for row in at_trim])
-            lines.append(f"largest model error at 27 C and 1.2 V: {errors[1]:.3f} %")
-        trimmed = value_range([float(row["model_f3db_mhz"]) for row in own
-                               if row["trimmed"] and row["model_f3db_mhz"]])
-        if trimmed:
-            inside = CUTOFF_LOW_MHZ <= trimmed[0] and trimmed[1] <= CUTOFF_HIGH_MHZ
-            lines.append(f"trimmed code over supply and temperature: {trimmed[0]:.3f} to "
-                         f"{trimmed[1]:.3f} MHz, {'inside' if inside else 'outside'} "
-                         f"{CUTOFF_LOW_MHZ} to {CUTOFF_HIGH_MHZ} MHz")
-        lines.append("")
+    for mode in MODES:
+        low, high = CUTOFF_RANGE_MHZ[mode[0]]
+        for mos, passives in PROCESSES:
+            process = f"{mos}_{passives}"
+            trim = trims[(process, mode)]
+            lines.append(f"bw {mode[0]}, order {mode[1]}, {mos} with {passives} passives: "
+                         + (f"trim code {trim['code']}" if "code" in trim else trim["error"]))
+            lines.append("model f3db in MHz, * marks the trimmed code")
+            lines.append("  vdd  temp " + "".join(f"{code:>9}" for code in CODES))
+            own = [row for row in rows if row["process"] == mos and (row["bw"], row["order"]) == mode]
+            for vdd in SUPPLIES:
+                for temp in TEMPERATURES:
+                    cells = []
+                    for code in CODES:
+                        row = next(r for r in own if r["vdd_v"] == vdd and r["temp_c"] == temp
+                                   and r["code"] == code)
+                        text = row["model_f3db_mhz"] or "failed"
+                        cells.append(f"{text}{'*' if row['trimmed'] else ' '}".rjust(9))
+                    lines.append(f"{vdd:5.2f} {temp:5d} " + "".join(cells))
+            at_trim = [row for row in own if row["transistor_f3db_mhz"]]
+            if at_trim:
+                lines.append("transistors at 27 C and 1.2 V, MHz".ljust(23) + "".join(
+                    f"{row['transistor_f3db_mhz']:>9} " for row in at_trim))
+                lines.append("model error there, %".ljust(23) + "".join(
+                    f"{row['error_pct']:>9} " for row in at_trim))
+                errors = value_range([abs(float(row["error_pct"])) for row in at_trim])
+                lines.append(f"largest model error at 27 C and 1.2 V: {errors[1]:.3f} %")
+            trimmed = value_range([float(row["model_f3db_mhz"]) for row in own
+                                   if row["trimmed"] and row["model_f3db_mhz"]])
+            if trimmed:
+                inside = low <= trimmed[0] and trimmed[1] <= high
+                lines.append(f"trimmed code over supply and temperature: {trimmed[0]:.3f} to "
+                             f"{trimmed[1]:.3f} MHz, {'inside' if inside else 'outside'} "
+                             f"{low} to {high} MHz")
+            lines.append("")
     failed = [row for row in rows if row["status"] != "ok"]
     lines.append(f"{len(rows)} points, {len(failed)} failed, {seconds / 60:.1f} minutes")
     for row in failed:
-        lines.append(f"failed: {row['process']} {row['vdd_v']} V {row['temp_c']} C "
-                     f"code {row['code']}: {row['status']}")
+        lines.append(f"failed: bw {row['bw']} order {row['order']} {row['process']} {row['vdd_v']} V "
+                     f"{row['temp_c']} C code {row['code']}: {row['status']}")
     return "\n".join(lines) + "\n"
 
 
@@ -244,10 +301,11 @@ def main(argv):
         return 1
     out.mkdir(parents=True, exist_ok=True)
 
-    trims, points = block_runs(template, netlist, out)
-    jobs = [(key, code) for key in points for code in CODES]
+    trims, networks, opamps = block_runs(template, netlist, out)
+    print(f"blocks done in {(time.monotonic() - start) / 60:.1f} minutes", flush=True)
+    jobs = [(key, code) for key in opamps for code in CODES]
     with ThreadPoolExecutor(max_workers=MODEL_JOBS) as pool:
-        rows = list(pool.map(lambda job: model_row(out, trims, points, *job), jobs))
+        rows = list(pool.map(lambda job: model_row(out, trims, networks, opamps, *job), jobs))
 
     with open(out / "model_sweep.csv", "w", newline="") as table:
         table.write("# Generated by scripts/model_sweep.py\n")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the runs of the response, wake and noise_density benches at tt."""
+"""Datasheet plots from the runs of the response, shape, shape3, wake and noise_density benches at tt."""
 import sys
 from pathlib import Path
 
@@ -28,6 +28,33 @@ def response(path):
     axes.set_title("cruisefilter at tt, every trim code (extracted op-amp)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+# Runs of the shape benches at tt, one a response
+MODES = [
+    ("2 MHz, second order", "shape", "tt"),
+    ("2 MHz, third order", "shape3", "tt_bw_0_order_1"),
+    ("1 MHz, second order", "shape", "tt_bw_1_order_0"),
+    ("1 MHz, third order", "shape3", "tt_bw_1_order_1"),
+]
+
+
+def modes(path):
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for label, bench, run in MODES:
+        data = np.loadtxt(runs / f"cruisefilter.sim.{bench}" / "spec" / bench / run / "shape_response")
+        magnitude = np.hypot(data[:, 1], data[:, 2])
+        axes.semilogx(data[:, 0], 20 * np.log10(magnitude / magnitude[0]), label=label, linewidth=1)
+    axes.axhline(-3, color="grey", linewidth=0.5)
+    axes.set_xlim(1e4, 1e8)
+    axes.set_ylim(-100, 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("cruisefilter at tt, each response after trim (extracted op-amp)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -71,9 +98,9 @@ def read_ascii_raw(path):
 
 # Contributors, each summed from its own noise sources over both sides
 NOISE_GROUPS = [
-    ("R3", ["n.xdut.xnet.xr3p.nr1", "n.xdut.xnet.xr3n.nr1"]),
-    ("R2", ["n.xdut.xnet.xr2p.nr1", "n.xdut.xnet.xr2n.nr1"]),
-    ("R1", ["n.xdut.xnet.xr1p.nr1", "n.xdut.xnet.xr1n.nr1"]),
+    ("R3", [f"n.xdut.xnet.xr3{string}{side}.nr1" for string in "ab" for side in "pn"]),
+    ("R2", [f"n.xdut.xnet.xr2{string}{side}.nr1" for string in "ab" for side in "pn"]),
+    ("R1", [f"n.xdut.xnet.xr1{part}{side}.nr1" for part in ("a1", "b1", "a2", "b2") for side in "pn"]),
     ("input pair", ["n.xdut.xamp.x11.nsg13_lv_pmos", "n.xdut.xamp.x6.nsg13_lv_pmos"]),
     ("NMOS loads", ["n.xdut.xamp.x1.nsg13_lv_nmos", "n.xdut.xamp.x36.nsg13_lv_nmos"]),
     ("source 1 kohm", ["rsrcp", "rsrcn"]),
@@ -110,5 +137,6 @@ def noise(path):
 if __name__ == "__main__":
     target = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "doc"
     response(target / "response.png")
+    modes(target / "modes.png")
     wake(target / "wake.png")
     noise(target / "noise.png")

@@ -73,6 +73,22 @@ def main():
     tally.check("code_until_ready logic", code == 0 and figures.get("failures", 0) > 0
                 and "from the twin" in errors, f"exit {code}, {figures}")
 
+    # bw followed while awake: the twin and the held-mode check see it
+    target = make_copy("bw_while_awake", "logic_bw_while_awake.patch", syn=True)
+    code, figures, errors = run_bench(target, "benches/logic.sh")
+    tally.check("bw_while_awake logic", code == 0 and figures.get("failures", 0) > 0
+                and "from the twin" in errors, f"exit {code}, {figures}")
+
+    # 1 MHz count in the 2 MHz third-order mode: no ready by the mode's own count
+    target = make_copy("order_count_from_bw", "logic_order_count_from_bw.patch", syn=True)
+    code, figures, errors = run_bench(target, "benches/logic.sh")
+    counts = dict(re.findall(r"parameter int (\w+) += (\d+)", (root / "rtl" / "cf_seq.sv").read_text()))
+    expected = int(counts["READY_CYCLE_ORDER"]) - int(counts["ENABLE_CYCLE"])
+    late = re.search(r"2 MHz third order, phase 0/8: ready rose 0 times, \S+ ns after enable, "
+                     rf"{expected} cycles expected", errors)
+    tally.check("order_count_from_bw logic", code == 0 and figures.get("failures", 0) > 0
+                and bool(late) and "ns after start" in errors, f"exit {code}, {figures}")
+
     # Outputs of the model swapped in the testbench
     target = make_copy("outputs_swapped", "logic_outputs_swapped.patch")
     code, figures, errors = run_bench(target, "benches/logic.sh")
@@ -89,6 +105,16 @@ def main():
     target = make_copy("run_limit_short", "logic_run_limit_short.patch")
     code, figures, _ = run_bench(target, "benches/logic.sh")
     tally.check("run_limit_short logic", code != 0 and not figures, f"exit {code}, {figures}")
+
+    # A ready count that the benches cannot read from the RTL
+    target = make_copy("unread_count")
+    rtl = target / "rtl" / "cf_seq.sv"
+    text = rtl.read_text()
+    rtl.write_text(re.sub(r"(READY_CYCLE_ORDER *= *)([0-9]+)", r"\g<1>1 * \2", text))
+    for script in ("benches/logic.sh", "benches/reset.sh"):
+        code, figures, errors = run_bench(target, script)
+        tally.check(f"unread_count {script}", code != 0 and not figures
+                    and "does not set READY_CYCLE_ORDER once" in errors, f"exit {code}, {figures}")
 
     target = make_copy("no_model")
     (target / "model" / "cf_filter_rnm.sv").unlink(missing_ok=True)

@@ -51,31 +51,31 @@ C {devices/lab_pin.sym} 620 -450 0 1 {name=l24 lab=vss}
 T {As MPI0, MNI0} 620 -430 0 0 0.2 0.2 {}
 
 T {A+ side} 0 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CP0 model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=CP0 model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l25 lab=ap}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l26 lab=plate_p0}
-C {sg13g2_pr/cap_cmim.sym} 150 -200 0 0 {name=CP1A model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 -200 0 0 {name=CP1A model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -230 0 0 {name=l27 lab=ap}
 C {devices/lab_pin.sym} 150 -170 0 0 {name=l28 lab=plate_p1}
-C {sg13g2_pr/cap_cmim.sym} 250 -200 0 0 {name=CP1B model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 -200 0 0 {name=CP1B model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -230 0 0 {name=l29 lab=ap}
 C {devices/lab_pin.sym} 250 -170 0 0 {name=l30 lab=plate_p1}
-C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CP2A model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=CP2A model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=l31 lab=ap}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l32 lab=plate_p2}
-C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=CP2B model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=CP2B model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -230 0 0 {name=l33 lab=ap}
 C {devices/lab_pin.sym} 500 -170 0 0 {name=l34 lab=plate_p2}
-C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CP2C model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CP2C model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=l35 lab=ap}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l36 lab=plate_p2}
-C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=CP2D model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=CP2D model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -230 0 0 {name=l37 lab=ap}
 C {devices/lab_pin.sym} 700 -170 0 0 {name=l38 lab=plate_p2}
-T {Unit caps CP0 to CP2D, 28.46 um square, 1.220 pF each.
-A unit is one step per side, 0.065 of the 18.72 pF nominal
-(1.217 pF), plus the 3 fF that its plate leaves on A when
-the bit is off. Bit k uses 2^k identical units.} 0 -140 0 0 0.2 0.2 {}
+T {Unit caps CP0 to CP2D, 28.08 um square, 1.187 pF each.
+A unit is one step per side, 0.065 of the 18.26 pF nominal,
+and the 3 fF that its plate leaves on A when the bit is off
+is part of that. Bit k uses 2^k identical units.} 0 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -220 0 0 {name=MP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -220 0 0 {name=l39 lab=t0}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l40 lab=plate_p0}
@@ -121,25 +121,25 @@ C {devices/lab_pin.sym} 1620 10 0 1 {name=l62 lab=plate_p2}
 T {As MSP0} 1620 30 0 0 0.2 0.2 {}
 
 T {A- side} 0 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=CN0 model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 240 0 0 {name=CN0 model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l63 lab=an}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l64 lab=plate_n0}
-C {sg13g2_pr/cap_cmim.sym} 150 240 0 0 {name=CN1A model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 240 0 0 {name=CN1A model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 210 0 0 {name=l65 lab=an}
 C {devices/lab_pin.sym} 150 270 0 0 {name=l66 lab=plate_n1}
-C {sg13g2_pr/cap_cmim.sym} 250 240 0 0 {name=CN1B model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 240 0 0 {name=CN1B model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 210 0 0 {name=l67 lab=an}
 C {devices/lab_pin.sym} 250 270 0 0 {name=l68 lab=plate_n1}
-C {sg13g2_pr/cap_cmim.sym} 400 240 0 0 {name=CN2A model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 240 0 0 {name=CN2A model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 210 0 0 {name=l69 lab=an}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l70 lab=plate_n2}
-C {sg13g2_pr/cap_cmim.sym} 500 240 0 0 {name=CN2B model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 240 0 0 {name=CN2B model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 210 0 0 {name=l71 lab=an}
 C {devices/lab_pin.sym} 500 270 0 0 {name=l72 lab=plate_n2}
-C {sg13g2_pr/cap_cmim.sym} 600 240 0 0 {name=CN2C model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 240 0 0 {name=CN2C model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 210 0 0 {name=l73 lab=an}
 C {devices/lab_pin.sym} 600 270 0 0 {name=l74 lab=plate_n2}
-C {sg13g2_pr/cap_cmim.sym} 700 240 0 0 {name=CN2D model=cap_cmim w=28.46e-6 l=28.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 240 0 0 {name=CN2D model=cap_cmim w=28.08e-6 l=28.08e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 210 0 0 {name=l75 lab=an}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l76 lab=plate_n2}
 T {Unit caps CN0 to CN2D, as CP0} 0 300 0 0 0.2 0.2 {}

@@ -51,32 +51,33 @@ C {devices/lab_pin.sym} 620 -450 0 1 {name=l24 lab=vss}
 T {As MPI0, MNI0} 620 -430 0 0 0.2 0.2 {}
 
 T {Units and switches} 0 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C0 model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C0 model=cap_cmim w=10.95e-6 l=10.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -230 0 0 {name=l25 lab=plate0}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l26 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 150 -200 0 0 {name=C1A model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 -200 0 0 {name=C1A model=cap_cmim w=10.95e-6 l=10.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -230 0 0 {name=l27 lab=plate1}
 C {devices/lab_pin.sym} 150 -170 0 0 {name=l28 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 250 -200 0 0 {name=C1B model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 -200 0 0 {name=C1B model=cap_cmim w=10.95e-6 l=10.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 250 -230 0 0 {name=l29 lab=plate1}
 C {devices/lab_pin.sym} 250 -170 0 0 {name=l30 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2A model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2A model=cap_cmim w=10.95e-6 l=10.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -230 0 0 {name=l31 lab=plate2}
 C {devices/lab_pin.sym} 400 -170 0 0 {name=l32 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=C2B model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=C2B model=cap_cmim w=10.95e-6 l=10.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -230 0 0 {name=l33 lab=plate2}
 C {devices/lab_pin.sym} 500 -170 0 0 {name=l34 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=C2C model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=C2C model=cap_cmim w=10.95e-6 l=10.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -230 0 0 {name=l35 lab=plate2}
 C {devices/lab_pin.sym} 600 -170 0 0 {name=l36 lab=out}
-C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=C2D model=cap_cmim w=14.71e-6 l=14.71e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=C2D model=cap_cmim w=10.95e-6 l=10.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -230 0 0 {name=l37 lab=plate2}
 C {devices/lab_pin.sym} 700 -170 0 0 {name=l38 lab=out}
-T {Unit caps C0 to C2D, 14.71 um square, 0.327 pF each,
-one step of 0.065 of the 5.03 pF nominal. Bit k uses 2^k
+T {Unit caps C0 to C2D, 10.95 um square, 0.182 pF each,
+one step of 0.065 of the 2.80 pF nominal of C2's
+third-order part, which is in every mode. Bit k uses 2^k
 identical units. Bottom plates on the output, where
 their parasitic is only op-amp load.} 0 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -220 0 0 {name=M0 l=0.25u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -220 0 0 {name=M0 l=0.25u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 980 -220 0 0 {name=l39 lab=t0}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l40 lab=plate0}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l41 lab=vss}
@@ -84,19 +85,18 @@ C {devices/lab_pin.sym} 1020 -190 0 1 {name=l42 lab=sum}
 T {At 0.45 V with 1.14 V on the gate,
 ss -20 C, L of 0.25 um gives the
 lowest on-resistance (shorter L has
-a higher threshold), and 3 um fingers
-avoid the narrow-width loss. 1.17 kohm,
-a pole at 420 MHz with one unit. Its
+a higher threshold). 2 kohm, a pole
+at 420 MHz with one unit. Its
 parasitics sit on sum or out, never
 across C2.} 1020 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -220 0 0 {name=M1 l=0.25u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -220 0 0 {name=M1 l=0.25u w=3.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -220 0 0 {name=l43 lab=t1}
 C {devices/lab_pin.sym} 1320 -250 0 1 {name=l44 lab=plate1}
 C {devices/lab_pin.sym} 1320 -220 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 1320 -190 0 1 {name=l46 lab=sum}
 T {Twice M0 for two units,
 same pole} 1320 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -220 0 0 {name=M2 l=0.25u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -220 0 0 {name=M2 l=0.25u w=6.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1580 -220 0 0 {name=l47 lab=t2}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=l48 lab=plate2}
 C {devices/lab_pin.sym} 1620 -220 0 1 {name=l49 lab=vss}

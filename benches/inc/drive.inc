@@ -1,5 +1,5 @@
 * Bench drive and load of the filter pins
-* Needs .param code vin_dc vin_peak fin, both voltages differential. The
+* Needs .param code bw order vin_dc vin_peak fin, both voltages differential. The
 * source sits behind 1 kohm per side at 0.45 V common mode, and its ac is 1 V
 * differential.
 vsup vdd 0 {vdd}
@@ -26,6 +26,13 @@ vtrim2 t2drv 0 {vdd*bit2}
 rtrim0 t0drv t0 200
 rtrim1 t1drv t1 200
 rtrim2 t2drv t2 200
+
+* mode pins
+vbw bwdrv 0 {vdd*bw}
+vorder orderdrv 0 {vdd*order}
+rbw bwdrv bw 200
+rorder orderdrv order 200
+.csparam mode_fc={2e6/(1+bw)}
 
 * sampling capacitors, 2 pF each
 xloadp outp 0 cap_cmim w=36.5u l=36.5u m=1

@@ -1,5 +1,5 @@
 * Trim search at 27 C and 1.2 V, then back to the corner
-* Needs .param code, the supply source vsup fed from {vdd}, and trim_outp and
+* Needs .param code, the mode's cutoff mode_fc (drive.inc), the supply source vsup fed from {vdd}, and trim_outp and
 * trim_outn set to the output nodes of the filter that is searched. The corner
 * is read from the deck, not from an operating point, because the sleeping
 * macro's operating point can fail at slow.
@@ -27,7 +27,7 @@ repeat 8
     quit 1
   end
   echo "trim code $trim_code f3db_hz $&trim_f3"
-  let trim_err = abs(trim_f3 - 2e6)
+  let trim_err = abs(trim_f3 - mode_fc)
   if trim_err < $trim_best_err
     set trim_best = $trim_code
     set trim_best_err = $&trim_err
@@ -36,6 +36,10 @@ repeat 8
   set trim_code = $&trim_next
 end
 
+if $trim_best < 0
+  echo "trim search: no code chosen, is mode_fc set?"
+  quit 1
+end
 alterparam code=$trim_best
 alterparam vdd=$trim_vdd_corner
 reset

@@ -1,15 +1,13 @@
 * Enable to ready, and the output error when ready rises
 * The error is the larger of the differential and common-mode errors, each
-* as a share of its own final value at the end of the run.
+* as a share of its own final value, which the deck sets before the run in
+* wake_vd_final and wake_vc_final.
 .control
 let wake_half = v(vdd)[0]/2
 meas tran wake_ten when v(en)=$&wake_half rise=1
 meas tran wake_tready when v(ready)=$&wake_half rise=1
 let wake_vd = v(outp) - v(outn)
 let wake_vc = (v(outp) + v(outn))/2
-let wake_last = length(wake_vd) - 1
-let wake_vd_final = wake_vd[$&wake_last]
-let wake_vc_final = wake_vc[$&wake_last]
 meas tran wake_vd_ready find wake_vd at=$&wake_tready
 meas tran wake_vc_ready find wake_vc at=$&wake_tready
 let wake_dm_pct = 100*abs(wake_vd_ready - wake_vd_final)/abs(wake_vd_final)

@@ -44,8 +44,9 @@
 
   bit armed = 1'b0;
   int unknowns = 0;
-  always @(enable or cmrst or ready or code)
-    if (armed && unknown({enable, cmrst, ready, code})) begin
+  always @(enable or cmrst or ready or code or bw_held or order_held)
+    if (armed && unknown({enable, cmrst, ready, code, bw_held, order_held})) begin
       unknowns++;
-      $display("FAIL at %0.3f ns: unknown output %b %b %b %b", $realtime, enable, cmrst, ready, code);
+      $display("FAIL at %0.3f ns: unknown output %b %b %b %b %b %b", $realtime, enable, cmrst, ready,
+               code, bw_held, order_held);
     end

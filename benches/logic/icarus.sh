@@ -18,6 +18,24 @@ prepare_cells() {
       "$cells/sg13g2_stdcell.v" > "$out/sg13g2_stdcell.v"
 }
 
+# Cycle counts of cf_seq as -P options of a testbench top
+# The testbenches take the counts from the parameter defaults of the RTL, so
+# that each count is set in one place. The netlists are synthesised from the
+# same defaults, and a stale netlist shows as a count that is off.
+cycle_options() {
+  local top=$1 name values
+  for name in ENABLE_CYCLE RELEASE_CYCLE READY_CYCLE READY_CYCLE_ORDER READY_CYCLE_BW \
+      READY_CYCLE_BW_ORDER; do
+    values=$(sed -nE "s/^[[:space:]]*parameter int $name[[:space:]]*=[[:space:]]*([0-9]+)[[:space:]]*[,)]?[[:space:]]*(\/\/.*)?$/\1/p" \
+        "$root/rtl/cf_seq.sv")
+    if [ "$(printf '%s' "$values" | grep -c .)" -ne 1 ]; then
+      echo "rtl/cf_seq.sv does not set $name once" >&2
+      return 1
+    fi
+    printf ' -P%s.%s=%s' "$top" "$name" "$values"
+  done
+}
+
 # design file of a variant
 design_of() {
   case $1 in
@@ -27,15 +45,16 @@ design_of() {
   esac
 }
 
-# Compile and run one variant, and print its summary line
+# Compile and run one variant with its testbench top, and print its summary line
 # The summary must be the last line that the testbench prints before it
 # finishes by itself. Anything else (a compile error, a fatal stop, a crash)
 # returns non-zero.
 simulate() {
-  local variant=$1 out=$2 pattern=$3
-  shift 3
-  local design status summary
+  local variant=$1 out=$2 pattern=$3 top=$4
+  shift 4
+  local design status summary options
   design=$(design_of "$variant")
+  options=$(cycle_options "$top") || return 1
   for file in "$design" "$@"; do
     if [ ! -s "$file" ]; then
       echo "missing $file" >&2
@@ -43,8 +62,9 @@ simulate() {
     fi
   done
 
-  if ! iverilog -g2012 -I "$root/benches/logic" -o "$out/$variant.vvp" "$@" "$design" "$out/sg13g2_stdcell.v" \
-      "$cells/sg13g2_udp.v" > "$out/$variant.compile.log" 2>&1; then
+  # shellcheck disable=SC2086
+  if ! iverilog -g2012 -I "$root/benches/logic" $options -o "$out/$variant.vvp" "$@" "$design" \
+      "$out/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" > "$out/$variant.compile.log" 2>&1; then
     cat "$out/$variant.compile.log" >&2
     echo "$variant: compile failed" >&2
     return 1

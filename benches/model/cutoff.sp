@@ -1,5 +1,6 @@
-model bench: transistor cutoff after trim, as benches/cutoff.sp
+model bench: transistor cutoff after trim in one mode, as benches/cutoff.sp
 .include setup.spice
+.include mode.spice
 .param code=3 vin_dc=0 vin_peak=0 fin=200k
 .include benches/inc/filter.inc
 

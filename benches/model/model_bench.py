@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Cutoff of cf_filter_rnm against the transistor filter at one corner."""
+"""Cutoff of cf_filter_rnm against the transistor filter at one corner and mode."""
 import math
 import os
 import re
@@ -19,26 +19,43 @@ SIMULATOR_ERROR = re.compile(r"^\s*Error\b|\berror:|failed!|timestep too small|"
 
 CUTOFF_FIGURES = ("trim_code", "f3db_mhz")
 OPAMP_FIGURES = ("dc_gain_db", "gbw_mhz", "input_pf")
-NETWORK_FIGURES = ("r1p_ohm", "r1n_ohm", "r2p_ohm", "r2n_ohm", "r3p_ohm", "r3n_ohm",
-                   "c1_code0_pf", "c1_code_pf", "c2_code0_pf", "c2_code_pf",
-                   "csum_code0_pf", "csum_code_pf")
+RESISTORS = ("r1a", "r1b", "r2", "r3")
+SIDES = ("p", "n")
+NETWORK_FIGURES = (
+    tuple(f"{name}{side}{band}_ohm" for band in ("", "_bw") for name in RESISTORS for side in SIDES)
+    + ("rcmp_ohm", "rcmn_ohm")
+    + tuple(f"{name}_order{order}_{code}_pf" for name in ("c1", "c2", "csum")
+            for order in (0, 1) for code in ("code0", "code"))
+    + ("c3_order1_code0_pf", "c3_order1_code_pf"))
 MODEL_FIGURES = ("gain_db", "f3db_hz")
 
+CUTOFF_HZ = {0: 2.0e6, 1: 1.0e6}
 RSOURCE_OHM = 1.0e3
 CLOAD_F = 2.0e-12
 STEP_NS = 1.0
+
+# Every parameter of cf_filter_rnm, in the order printed
+PARAMETERS = ("A0", "GBW_HZ", "RSOURCE_OHM", "R1A_OHM", "R1B_OHM", "R2_OHM", "R3_OHM",
+              "R1A_BW_OHM", "R1B_BW_OHM", "R2_BW_OHM", "R3_BW_OHM", "C1_BASE_F", "C1_STEP_F",
+              "C1_ORDER_BASE_F", "C1_ORDER_STEP_F", "C2_BASE_F", "C2_STEP_F", "C2_SECOND_BASE_F",
+              "C2_SECOND_STEP_F", "C3_BASE_F", "C3_STEP_F", "CSUM_F", "CLOAD_F", "STEP_NS")
 
 
 class BenchError(Exception):
     pass
 
 
-def parse_figures(text, names):
-    """Each of names printed once as 'name = number', in a log free of errors."""
-    found = {}
+def check_log(text):
     for line in text.splitlines():
         if SIMULATOR_ERROR.search(line):
             raise BenchError(f"the log reports an error: {line.strip()}")
+
+
+def parse_figures(text, names):
+    """Each of names printed once as 'name = number', in a log free of errors."""
+    check_log(text)
+    found = {}
+    for line in text.splitlines():
         match = FIGURE.match(line)
         if not match or match.group(1) not in names:
             continue
@@ -58,6 +75,21 @@ def parse_figures(text, names):
     return found
 
 
+def mode_of(environment):
+    """bw and order from SIGNOFF_BW and SIGNOFF_ORDER; unset means 0."""
+    mode = {}
+    for name in ("bw", "order"):
+        text = environment.get(f"SIGNOFF_{name.upper()}", "0").strip()
+        try:
+            value = float(text)
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{name.upper()} is no number: '{text}'") from None
+        if value not in (0.0, 1.0):
+            raise BenchError(f"SIGNOFF_{name.upper()} is {text}, not 0 or 1")
+        mode[name] = int(value)
+    return mode
+
+
 def trim_code(figures):
     code = figures["trim_code"]
     if code != int(code) or not 0 <= code <= 7:
@@ -70,31 +102,66 @@ def step_code(code):
     return code if code > 0 else 1
 
 
-def model_parameters(opamp, network, code):
-    """Model parameters at the code, from the op-amp run and the network run at
-    codes 0 and step_code(code)."""
+def model_parameters(opamp, network, code, mode):
+    """Model parameters at the code, from the op-amp run in the mode and the
+    network run at codes 0 and step_code(code)."""
     step = step_code(code)
 
-    def mean_of(name):
-        return (network[f"{name}p_ohm"] + network[f"{name}n_ohm"]) / 2
+    def resistor(name, band=""):
+        return (network[f"{name}p{band}_ohm"] + network[f"{name}n{band}_ohm"]) / 2
 
-    summing_pf = network["csum_code0_pf"] if code == 0 else network["csum_code_pf"]
-    parameters = {
-        "A0": 10 ** (opamp["dc_gain_db"] / 20),
-        "GBW_HZ": opamp["gbw_mhz"] * 1e6,
-        "R1_OHM": mean_of("r1"),
-        "R2_OHM": mean_of("r2"),
-        "R3_OHM": mean_of("r3"),
-        "RSOURCE_OHM": RSOURCE_OHM,
-        "C1_BASE_F": network["c1_code0_pf"] * 1e-12,
-        "C1_STEP_F": (network["c1_code_pf"] - network["c1_code0_pf"]) / step * 1e-12,
-        "C2_BASE_F": network["c2_code0_pf"] * 1e-12,
-        "C2_STEP_F": (network["c2_code_pf"] - network["c2_code0_pf"]) / step * 1e-12,
-        "CSUM_F": (opamp["input_pf"] + summing_pf) * 1e-12,
-        "CLOAD_F": CLOAD_F,
-        "STEP_NS": STEP_NS,
-    }
-    for name, value in parameters.items():
+    def capacitor(name, order, at_code):
+        return network[f"{name}_order{order}_{'code' if at_code else 'code0'}_pf"] * 1e-12
+
+    def base_and_step(name, order):
+        base = capacitor(name, order, False)
+        return base, (capacitor(name, order, True) - base) / step
+
+    # Each part that order switches is the difference of the two orders' runs
+    c1_base, c1_step = base_and_step("c1", 0)
+    c1_third_base, c1_third_step = base_and_step("c1", 1)
+    c2_base, c2_step = base_and_step("c2", 1)
+    c2_second_base, c2_second_step = base_and_step("c2", 0)
+    c3_base, c3_step = base_and_step("c3", 1)
+    summing = capacitor("csum", mode["order"], code > 0)
+
+    # The cmref divider loads the input, so the source seen by R1a is 1 kohm
+    # in parallel with it.
+    input_load = resistor("rcm")
+    try:
+        parameters = {
+            "A0": 10 ** (opamp["dc_gain_db"] / 20),
+            "GBW_HZ": opamp["gbw_mhz"] * 1e6,
+            "RSOURCE_OHM": 1 / (1 / RSOURCE_OHM + 1 / input_load),
+            "R1A_OHM": resistor("r1a"),
+            "R1B_OHM": resistor("r1b"),
+            "R2_OHM": resistor("r2"),
+            "R3_OHM": resistor("r3"),
+            "R1A_BW_OHM": resistor("r1a", "_bw"),
+            "R1B_BW_OHM": resistor("r1b", "_bw"),
+            "R2_BW_OHM": resistor("r2", "_bw"),
+            "R3_BW_OHM": resistor("r3", "_bw"),
+            "C1_BASE_F": c1_base,
+            "C1_STEP_F": c1_step,
+            "C1_ORDER_BASE_F": c1_third_base - c1_base,
+            "C1_ORDER_STEP_F": c1_third_step - c1_step,
+            "C2_BASE_F": c2_base,
+            "C2_STEP_F": c2_step,
+            "C2_SECOND_BASE_F": c2_second_base - c2_base,
+            "C2_SECOND_STEP_F": c2_second_step - c2_step,
+            "C3_BASE_F": c3_base,
+            "C3_STEP_F": c3_step,
+            "CSUM_F": opamp["input_pf"] * 1e-12 + summing,
+            "CLOAD_F": CLOAD_F,
+            "STEP_NS": STEP_NS,
+        }
+    except ZeroDivisionError:
+        raise BenchError("a resistor of the network reads zero") from None
+
+    # Parameters that the mode does not use must be positive too, because the
+    # model checks them all and a sign error shows a swapped run.
+    for name in PARAMETERS:
+        value = parameters[name]
         if not (math.isfinite(value) and value > 0):
             raise BenchError(f"model parameter {name} = {value} is not positive")
     return parameters
@@ -118,28 +185,38 @@ def write_setup(folder, header, netlist, pdk_root):
         ".options reltol=1e-4\n")
 
 
-def run_deck(folder, deck, names, code=None):
-    """Runs a deck of benches/model in the folder and returns its figures."""
+def run_deck(folder, deck, names, mode, code=None, last_code=None):
+    """Runs a deck of benches/model in the folder, in the mode, and returns its
+    figures, or its log's text where names is None. The network deck runs every
+    code from code to last_code."""
+    (folder / "mode.spice").write_text(f".param bw={mode['bw']} order={mode['order']}\n")
     if code is not None:
-        (folder / "trim.spice").write_text(f".param code={code}\n")
+        last = code if last_code is None else last_code
+        (folder / "trim.spice").write_text(f".param code={code} last_code={last}\n")
+    # ngspice's notes on stderr would land inside buffered stdout lines, so the
+    # two are kept apart and only stdout is read for figures.
     log = folder / f"{deck}.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", str(DECKS / f"{deck}.sp")], cwd=folder,
-                                stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    result = subprocess.run(["ngspice", "-b", str(DECKS / f"{deck}.sp")], cwd=folder,
+                            capture_output=True, text=True, errors="replace")
+    log.write_text(result.stdout + "\n* stderr\n" + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice {deck}.sp exited with {result.returncode}, see {log}")
     try:
-        return parse_figures(text, names)
+        check_log(result.stderr)
+        if names is None:
+            check_log(result.stdout)
+            return result.stdout
+        return parse_figures(result.stdout, names)
     except BenchError as error:
         raise BenchError(f"{deck}.sp: {error}, see {log}") from None
 
 
-def run_model(folder, parameters, code, with_q=True, name="model"):
+def run_model(folder, parameters, code, with_q=True, name="model", bw=0, order=0):
     """Compiles the model testbench with the parameters and returns its figures."""
     top = "cf_filter_rnm_tb"
     options = [f"-P{top}.{key}={value!r}" for key, value in parameters.items()]
-    options += [f"-P{top}.CODE={code}", f"-P{top}.WITH_Q={1 if with_q else 0}"]
+    options += [f"-P{top}.CODE={code}", f"-P{top}.BW={bw}", f"-P{top}.ORDER={order}",
+                f"-P{top}.WITH_Q={1 if with_q else 0}"]
     binary = folder / f"{name}.vvp"
     log = folder / f"{name}.log"
     compiled = subprocess.run(["iverilog", "-g2012", *options, "-o", str(binary),
@@ -162,6 +239,76 @@ def run_model(folder, parameters, code, with_q=True, name="model"):
         raise BenchError(f"model: {error}, see {log}") from None
 
 
+def capacitors_at(parameters, code, mode):
+    """C1, C2 and C3 of the mode at the code, in farads; C3 is None in second order."""
+    def at(name):
+        return parameters[f"{name}_BASE_F"] + code * parameters[f"{name}_STEP_F"]
+
+    if mode["order"]:
+        return at("C1") + at("C1_ORDER"), at("C2"), at("C3")
+    return at("C1"), at("C2") + at("C2_SECOND"), None
+
+
+def parameter_figures(parameters):
+    """Every model parameter as a figure: farads in pF, GBW in MHz."""
+    figures = []
+    for name in PARAMETERS:
+        value = parameters[name]
+        if name.endswith("_F"):
+            figures.append((name[:-2].lower() + "_pf", value * 1e12))
+        elif name == "GBW_HZ":
+            figures.append(("gbw_mhz", value / 1e6))
+        else:
+            figures.append((name.lower(), value))
+    return figures
+
+
+def measure(folder, mode):
+    """Transistor cutoff, block runs and model in the mode; returns the figures."""
+    # transistor filter, trim search at 27 C and 1.2 V, cutoff at the corner
+    transistor = run_deck(folder, "cutoff", CUTOFF_FIGURES, mode)
+    code = trim_code(transistor)
+
+    # blocks at the corner, with the code found
+    opamp = run_deck(folder, "opamp", OPAMP_FIGURES, mode, code)
+    network = run_deck(folder, "network", NETWORK_FIGURES, mode, step_code(code))
+    parameters = model_parameters(opamp, network, code, mode)
+
+    # The -90 degree point gives Q only in second order
+    second = mode["order"] == 0
+    model = run_model(folder, parameters, code, with_q=second, bw=mode["bw"], order=mode["order"])
+
+    model_mhz = model["f3db_hz"] / 1e6
+    transistor_mhz = transistor["f3db_mhz"]
+    c1, c2, c3 = capacitors_at(parameters, code, mode)
+    band = "_BW" if mode["bw"] else ""
+    figures = [
+        ("cutoff_error_pct", 100 * abs(model_mhz - transistor_mhz) / transistor_mhz),
+        ("model_f3db_mhz", model_mhz),
+        ("transistor_f3db_mhz", transistor_mhz),
+        ("target_mhz", CUTOFF_HZ[mode["bw"]] / 1e6),
+        ("bw", mode["bw"]),
+        ("order", mode["order"]),
+        ("trim_code", code),
+    ]
+    if second:
+        figures.append(("model_q", model["q"]))
+    figures += [
+        ("a0_db", opamp["dc_gain_db"]),
+        ("input_pf", opamp["input_pf"]),
+        ("input_load_ohm", (network["rcmp_ohm"] + network["rcmn_ohm"]) / 2),
+        ("mode_r1a_ohm", parameters[f"R1A{band}_OHM"]),
+        ("mode_r1b_ohm", parameters[f"R1B{band}_OHM"]),
+        ("mode_r2_ohm", parameters[f"R2{band}_OHM"]),
+        ("mode_r3_ohm", parameters[f"R3{band}_OHM"]),
+        ("c1_pf", c1 * 1e12),
+        ("c2_pf", c2 * 1e12),
+    ]
+    if c3 is not None:
+        figures.append(("c3_pf", c3 * 1e12))
+    return figures + parameter_figures(parameters)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -172,45 +319,14 @@ def main():
         return 1
 
     try:
+        mode = mode_of(os.environ)
         folder.mkdir(parents=True, exist_ok=True)
         write_setup(folder, header, netlist, os.environ.get("PDK_ROOT", "/opt/pdk"))
-
-        # transistor filter, trim search at 27 C and 1.2 V, cutoff at the corner
-        transistor = run_deck(folder, "cutoff", CUTOFF_FIGURES)
-        code = trim_code(transistor)
-
-        # blocks at the corner, with the code found
-        opamp = run_deck(folder, "opamp", OPAMP_FIGURES, code)
-        network = run_deck(folder, "network", NETWORK_FIGURES, step_code(code))
-        parameters = model_parameters(opamp, network, code)
-
-        model = run_model(folder, parameters, code)
+        figures = measure(folder, mode)
     except (BenchError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
 
-    model_mhz = model["f3db_hz"] / 1e6
-    transistor_mhz = transistor["f3db_mhz"]
-    error_pct = 100 * abs(model_mhz - transistor_mhz) / transistor_mhz
-    c1 = parameters["C1_BASE_F"] + code * parameters["C1_STEP_F"]
-    c2 = parameters["C2_BASE_F"] + code * parameters["C2_STEP_F"]
-    figures = [
-        ("cutoff_error_pct", error_pct),
-        ("model_f3db_mhz", model_mhz),
-        ("transistor_f3db_mhz", transistor_mhz),
-        ("model_q", model["q"]),
-        ("trim_code", code),
-        ("a0_db", opamp["dc_gain_db"]),
-        ("gbw_mhz", opamp["gbw_mhz"]),
-        ("csum_pf", parameters["CSUM_F"] * 1e12),
-        ("r1_ohm", parameters["R1_OHM"]),
-        ("r2_ohm", parameters["R2_OHM"]),
-        ("r3_ohm", parameters["R3_OHM"]),
-        ("c1_pf", c1 * 1e12),
-        ("c2_pf", c2 * 1e12),
-        ("c1_step_pf", parameters["C1_STEP_F"] * 1e12),
-        ("c2_step_pf", parameters["C2_STEP_F"] * 1e12),
-    ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

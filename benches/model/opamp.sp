@@ -1,5 +1,6 @@
-model bench: cf_opamp open-loop gain and GBW with the network and loads, as benches/opamp_ac.sp
+model bench: cf_opamp open-loop gain and GBW with the network and loads in one mode, as benches/opamp_ac.sp
 .include setup.spice
+.include mode.spice
 .include trim.spice
 .param vin_dc=0 vin_peak=0 fin=200k
 .include benches/inc/drive.inc
@@ -11,11 +12,8 @@ ren enpin en 1k
 vrst rstpin 0 0
 rrst rstpin cmrst 1k
 
-* network and trim banks at the code of the trim search
-xnet inp inn ap an sump sumn outp outn cmref 0 cf_rcnet
-xc1bank ap an t0 t1 t2 vdd 0 cf_c1bank
-xc2bankp sump outn t0 t1 t2 vdd 0 cf_c2bank
-xc2bankn sumn outp t0 t1 t2 vdd 0 cf_c2bank
+* network, trim banks and order capacitors at the code of the trim search
+.include benches/inc/network.inc
 
 * op-amp, sense ports on the outputs, first-stage CM loop closed
 xop vdda 0 ip in outp outn outp outn cmref s1 s1 iref en cmrst cf_opamp
@@ -43,9 +41,9 @@ let gbw_mhz = unity_hz / 1e6
 echo dc_gain_db = $&dc_gain_db
 echo gbw_mhz = $&gbw_mhz
 
-* Input capacitance of each side at the cutoff, which loads the summing node
+* Input capacitance of each side at the mode's cutoff, which loads the summing node
 let input_pf = -imag(i(vdp)) / (0.5 * 2 * pi * frequency) * 1e12
-meas ac cin_2mhz find input_pf at=2e6
-echo input_pf = $&cin_2mhz
+meas ac cin_fc find input_pf at=$&mode_fc
+echo input_pf = $&cin_fc
 .endc
 .end

@@ -2,6 +2,7 @@ trim search where the nearest code lies above 2 MHz
 * With R 1k and C0 98 pF the -3 dB points are 2.025 MHz at code 0 and
 * 1.873 MHz at code 1, so code 0 is nearest.
 .param code=4 vin_dc=0 vdd=1.14 c0=98p
+.csparam mode_fc=2e6
 .temp -20
 vsup vdd 0 {vdd}
 btemp circuit_temp 0 v=temper

@@ -2,6 +2,7 @@ trim search on a differential RC with known corners
 * f3db = 1/(2 pi R C0 (0.8 + 0.065 code)). With R 1k and C0 90 pF the codes
 * give 2.211, 2.049, 1.909, 1.787 MHz at 0 to 3, so code 1 is nearest.
 .param code=7 vdd=1.26 c0=90p
+.csparam mode_fc=2e6
 .temp 85
 vsup vdd 0 {vdd}
 btemp circuit_temp 0 v=temper

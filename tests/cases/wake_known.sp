@@ -10,6 +10,8 @@ bp outp 0 v={0.45*(1 + dcm*exp(-(time - 1.45u)/0.1u)) + 0.15*(1 - ddm*exp(-(time
 bn outn 0 v={0.45*(1 + dcm*exp(-(time - 1.45u)/0.1u)) - 0.15*(1 - ddm*exp(-(time - 1.45u)/0.1u))}
 .control
 set num_threads=1
+let wake_vd_final = 0.3
+let wake_vc_final = 0.45
 tran 1n 3u
 .endc
 .include benches/inc/wake.inc

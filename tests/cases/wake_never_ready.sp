@@ -6,6 +6,8 @@ bp outp 0 v={0.6}
 bn outn 0 v={0.3}
 .control
 set num_threads=1
+let wake_vd_final = 0.3
+let wake_vc_final = 0.45
 tran 1n 3u
 .endc
 .include benches/inc/wake.inc

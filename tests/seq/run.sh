@@ -8,8 +8,10 @@ mkdir -p "$out"
 . "$root/benches/logic/icarus.sh" || exit 1
 prepare_cells "$out" || exit 1
 
-if ! iverilog -g2012 -I "$root/benches/logic" -o "$out/rtl.vvp" "$root/tests/seq/cf_seq_tb.sv" "$root/rtl/cf_seq.sv" \
-    "$out/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" > "$out/rtl.compile.log" 2>&1; then
+options=$(cycle_options cf_seq_tb) || { echo "0 passed, 1 failed"; exit 1; }
+# shellcheck disable=SC2086
+if ! iverilog -g2012 -I "$root/benches/logic" $options -o "$out/rtl.vvp" "$root/tests/seq/cf_seq_tb.sv" \
+    "$root/rtl/cf_seq.sv" "$out/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" > "$out/rtl.compile.log" 2>&1; then
   cat "$out/rtl.compile.log"
   echo "0 passed, 1 failed"
   exit 1

@@ -1,0 +1,3 @@
+* counts one cycle off counts_rtl.sv
+.param ready_cycle_default=54 ready_cycle_order=57 ready_cycle_bw=67 ready_cycle_bw_order=83
+.param enable_cycle=2 release_cycle=14

@@ -1,24 +1,28 @@
 # cruisefilter
 
 cruisefilter is a hard macro for the channel filter of a low-power radio
-receiver, on IHP SG13G2 at 1.2 V. It is a fully differential second-order
-Butterworth active-RC low-pass filter with a 2 MHz cutoff and 0 dB passband
-gain, built as one Rauch (multiple-feedback) biquad of rppd resistors and
-cap_cmim capacitors around one fully differential two-stage Miller op-amp.
-A 3-bit capacitor trim takes out the process spread, and a small sequencer
-wakes the filter from power-down in 1.35 us. Its main figure is integrated
-output noise over the channel, which the op-amp keeps low with a wide PMOS
-input pair and long NMOS loads.
+receiver, on IHP SG13G2 at 1.2 V. It is a fully differential Butterworth
+active-RC low-pass filter with 0 dB passband gain, second order with a 2 MHz
+cutoff by default, built as one Rauch (multiple-feedback) biquad of rppd
+resistors and cap_cmim capacitors around one fully differential two-stage
+Miller op-amp. Two pins select a 1 MHz cutoff (bw, which doubles every
+resistor) and a third-order response (order, which adds a floating
+capacitor in the middle of the input resistor). A 3-bit capacitor trim
+takes out the process spread, and a small sequencer wakes the filter from
+power-down in 1.34 us (up to 2.24 us in the 1 MHz third-order mode). Its
+main figure is integrated output noise over the channel, which the op-amp
+keeps low with a wide PMOS input pair and long NMOS loads.
 
 ```
             +-------------------------- cf_filter -----------------------------+
- inp --1k-->| cf_rcnet (R1 R2 R3, fixed C1 C2, input-CM sense) --> cmref        |
- inn --1k-->|   | A+/A-            | S+/S-                                      |--> outp --- 2 pF
-            | cf_c1bank          cf_opamp (OTA + CMFB + bias tree) -------------|--> outn --- 2 pF
-            | cf_c2bank x2         ^ iref   ^ enable  ^ cmrst                    |
-            +----------------------|--------|---------|------------------------+
- iref (10 uA in) ------------------+        |         |
- en, clk, trim[2:0] --> cf_seq (SystemVerilog, kit cells) --> ready
+ inp --1k-->| cf_rcnet (R1 tapped at M, R2, R3 as bw strings, fixed C1 C2,    |
+ inn --1k-->|           input-CM sense) --> cmref                             |
+            |   | M+/M-  | A+/A-      | S+/S-                                  |--> outp --- 2 pF
+            | cf_order  cf_c1bank   cf_opamp (OTA + CMFB + bias tree) ---------|--> outn --- 2 pF
+            | (C3, C1 and C2 parts)  cf_c2bank x2   ^ iref ^ enable ^ cmrst    |
+            +------------------------------------|--------|--------|----------+
+ iref (10 uA in) --------------------------------+        |        |
+ en, clk, trim[2:0], bw, order --> cf_seq (SystemVerilog, kit cells) --> ready
 ```
 
 ## Results
@@ -87,7 +91,7 @@ review of the plan with the test that covers each case in
 
 ```
 make          # netlists of the xschem leaves, cf_seq synthesised and routed, the op-amp layout
-make sim      # the whole macro at the typical corner (function, wake, active)
+make sim      # the whole macro at the typical corner, side by side, logs in build/sim/
 make check    # unit tests, the cf_seq logic tests, the rule check of the layout, and signoff run on every configuration
 ```
 
@@ -102,7 +106,8 @@ checks that a row catches each one:
 | Fault (tests/faults/) | Slip | Caught by |
 |---|---|---|
 | miller_zero_shorted.patch | Miller capacitors wired past their nulling resistors, schematic and layout | pm_dm |
-| r3_copied_from_r2.patch | R3 drawn with R2's length, twice its value, which moves the model's R3 and cutoff | cutoff |
+| r3_copied_from_r2.patch | R3's strings drawn with R2's length, twice their value, which moves the model's R3 and cutoff | cutoff |
+| order_pin_on_bw.patch | cf_order's order pin wired to bw in cf_filter, so the order capacitors follow the bandwidth pin | stopband_order |
 | miller_riser_too_long.patch | The Metal2 riser of each Miller capacitor drawn on past its nulling resistor, which shorts the resistor in the layout alone | LVS of cf_opamp |
 | ready_at_release.patch | ready taken from the release count of cf_seq, 40 cycles early | logic |
 
@@ -113,13 +118,16 @@ checks that a row catches each one:
 | `make rules` | Measures LU.b and the wide-metal spacing rules on the op-amp GDS |
 | `make sleep-branches` | cf_opamp asleep at the fast corner, branch by branch from vdd (schematic op-amp) |
 | `make flow` | Places and routes cf_seq with the stock OpenROAD flow, and writes its routed netlist in SPICE |
-| `make noise-split` | Output noise at tt, device by device (extracted op-amp) |
-| `make plots` | The datasheet's response, wake-up and noise density plots, from runs at tt |
-| `make model-sweep` | The model's cutoff at every trim code over supply and temperature at each process corner |
+| `make noise-split` | Output noise at tt in each response, device by device (extracted op-amp) |
+| `make plots` | The datasheet's response, modes, wake-up and noise density plots, from runs at tt |
+| `make model-sweep` | The model's cutoff at every trim code over supply and temperature at each process corner, in every response |
+| `make hd3-swing` | HD3 against output swing from 0.6 to 1.6 Vpp at slow, in every response |
+| `make wake-modes` | The macro's wake-up in each new response at tt and slow |
 | `make crossings` | The shortest bench of each block at the crossings of the corners |
 | `make mode-change` | A second wake-up after a short sleep at slow, and the sleep current after a wake-up at fast |
 
-The results of `make crossings`, `make mode-change` and `make model-sweep` are kept in
+The results of `make crossings`, `make mode-change`, `make model-sweep`,
+`make hd3-swing` and `make wake-modes` are kept in
 [doc/records.rst](doc/records.rst).
 
 ## Tools
@@ -139,7 +147,7 @@ is signed off. A run that ends SIGNOFF OPEN has every failing item on
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf schematics: cf_opamp, cf_rcnet, cf_c1bank, cf_c2bank |
+| xschem/ | Leaf schematics: cf_opamp, cf_rcnet, cf_c1bank, cf_c2bank, cf_order |
 | layout/ | Magic scripts of the op-amp: the core and top (cf_opamp.tcl), the bias and CMFB cell (cf_opamp_bias.tcl) |
 | spice/ | cf_filter and cruisefilter, the levels above the leaves |
 | rtl/, syn/, flow/ | cf_seq, its synthesis to kit cells, and its stock-flow configuration |
@@ -147,5 +155,5 @@ is signed off. A run that ends SIGNOFF OPEN has every failing item on
 | benches/ | ngspice decks of every row, the shared parts in benches/inc, and the command benches (model, logic, reset, flow) |
 | signoff/ | The configurations, the locked specification tables, the pending list |
 | tests/ | Known-answer tests of the measurements and benches, the cf_seq test, planted faults |
-| scripts/ | Netlisting, the noise split, the response fit, the kit rule check, the crossing runs |
+| scripts/ | Netlisting, the noise split, the response fits of both orders, the kit rule check, the crossing runs, `make sim` |
 | doc/ | Datasheet, design review, design failures, recorded runs |
