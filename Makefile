@@ -42,7 +42,10 @@ CONFIGS := signoff/cf_opamp.toml $(CONFIG)
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-check: test rules signoff
+# signoff first, so that its long macro runs start at once and the tests run
+# beside them
+check:
+	$(MAKE) --no-print-directory -j4 signoff test rules
 
 # output noise device by device at the typical corner in each response, extracted op-amp
 noise-split: all

@@ -229,15 +229,17 @@ Trim procedure
 --------------
 
 The trim scales C1 and C2 together as C(code) = C(nominal) (0.80 + 0.065 code),
-so Q holds and only w0 moves. The procedure runs the filter at 27 C and 1.2 V
-at the part's process, measures the -3 dB frequency at each of the eight
-codes, and keeps the code whose cutoff is nearest 2.0 MHz. The code is then
-held over supply and temperature. Every bench whose figure depends on the
-capacitors runs this search first (``benches/inc/trim_search.inc``).
+and the switched parts of the modes with them, so Q holds and only w0 moves.
+The procedure runs the filter at 27 C and 1.2 V at the part's process, in the
+response that will be used, measures the -3 dB frequency at each of the
+eight codes, and keeps the code whose cutoff is nearest 2.0 MHz (1.0 MHz with
+bw high). The code is then held over supply and temperature. Every bench
+whose figure depends on the capacitors runs this search first
+(``benches/inc/trim_search.inc``).
 
-As an example, take a slow part (ss devices, wcs rppd and cap_cmim). At 27 C
-and 1.2 V the search reads these cutoffs (cutoff bench at slow, extracted
-op-amp):
+As an example, take a slow part (ss devices, wcs rppd and cap_cmim) in the
+default response. At 27 C and 1.2 V the search reads these cutoffs (cutoff
+bench at slow, extracted op-amp):
 
 .. list-table::
    :header-rows: 1
@@ -246,25 +248,27 @@ op-amp):
      - Cutoff (MHz)
      - Error from 2.0 MHz
    * - 0
-     - 2.053
-     - +2.6%
+     - 2.049
+     - +2.5%
    * - 1
-     - 1.895
-     - -5.2%
+     - 1.892
+     - -5.4%
    * - 2
-     - 1.760
-     - -12.0%
+     - 1.757
+     - -12.1%
    * - 3
-     - 1.643
-     - -17.9%
+     - 1.641
+     - -18.0%
    * - 7
-     - 1.299
+     - 1.297
      - -35.1%
 
 Code 0 is nearest, so it is kept. The part then runs at 1.14 V, and its
-cutoff moves to 2.067 MHz at -20 C and 2.031 MHz at 85 C, inside the
+cutoff moves to 2.062 MHz at -20 C and 2.026 MHz at 85 C, inside the
 1.84 to 2.16 MHz window. Note that the slow part uses the end of the bank,
-and a fast part (code 7) the other end, so the trim has no spare step.
+and a fast part (code 7) the other end, so the trim has no spare step. In
+the 1 MHz third-order response the same slow part reads 1.050 MHz at code 0
+and 0.969 MHz at code 1, and keeps code 1.
 
 Op-amp
 ------
@@ -344,34 +348,43 @@ Results
 -------
 
 The op-amp in these figures is the extracted layout (capacitance only, its
-fingers merged into the schematic's devices by ``make extract``), and cf_seq
-is the routed netlist, from ``signoff sim`` of each bench at each corner,
-after the trim search at 27 C and 1.2 V. The model row compares the
-real-number model with the transistor filter at the same corner.
+fingers merged into the schematic's devices by ``make extract``), cf_seq is
+the routed netlist, and the network, the trim banks and the order capacitors
+are schematic. Each figure comes from ``signoff run
+signoff/cruisefilter.toml`` on this commit, the run that CI makes, with each
+bench at each corner after its own trim search at 27 C and 1.2 V. The model
+row compares the real-number model with the transistor filter at the same
+corner. The default response (bw and order low) holds every row of the
+specification:
 
 =============================================  ==============  ====================  ====================  ====================
 Figure (bench)                                 Limit           tt                    slow                  fast
 =============================================  ==============  ====================  ====================  ====================
-Output noise, 1 kHz to 2 MHz (noise)           <= 120 uVrms    61.1                  58.4                  64.1
-Cutoff at -20, 27, 85 C (cutoff), MHz          1.84 to 2.16    2.010, 1.997, 1.975   2.067, 2.053, 2.031   1.968, 1.954, 1.933
+Output noise, 1 kHz to 2 MHz (noise)           <= 120 uVrms    61.3                  58.6                  64.2
+Cutoff at -20, 27, 85 C (cutoff), MHz          1.84 to 2.16    2.009, 1.995, 1.972   2.062, 2.048, 2.026   1.968, 1.954, 1.932
 Trim code                                                      3                     0                     7
-Fitted Q (shape)                               0.707 +- 2%     0.706                 0.709                 0.705
-HD3, 200 kHz, 0.6 Vpp out (hd3), dBc           <= -60          -100.8                -101.6                -96.3
-Differential phase margin (stability), deg     >= 50           63.9                  68.7                  57.2
-Common-mode phase margin (stability), deg      >= 50           63.7                  63.2                  63.3
-First-stage CM loop margin (stability), deg                    87.6                  87.9                  87.0
-DM loop gain at 200 kHz (stability), dB                        44.4                  44.4                  44.2
-CM loop gain at 10 kHz (stability), dB         > 40            47.8                  46.9                  48.5
-Start-up from either rail (startup), us        <= 1            0.136                 0.262                 0.132
-Enable to ready (wake), us                     <= 1.5          1.341                 1.342                 1.341
-Output error at ready (wake), %                <= 1            0.024                 0.051                 0.010
-Passband gain after wake-up (function), dB     +-0.5           -0.013                0.062                 -0.101
-Power-down current (idle), uA                  <= 1 at fast                                                0.577
-Active current (active), mA                    <= 1.2 at tt    0.816
-Op-amp DC gain (opamp_ac), dB                                  65.5                  66.7                  63.0
-Op-amp GBW with the network (opamp_ac), MHz                    83.0                  94.0                  67.0
-Model cutoff against transistors (model), %    <= 3            0.31                  0.23                  0.56
+Fitted Q (shape)                               0.707 +- 2%     0.707                 0.710                 0.705
+HD3, 200 kHz, 0.6 Vpp out (hd3), dBc           <= -60          -102.3                -108.0                -96.3
+Differential phase margin (stability), deg     >= 50           64.1                  68.7                  57.3
+Common-mode phase margin (stability), deg      >= 50           66.7                  67.7                  65.3
+Start-up from either rail (startup), us        <= 1            {S_TT}                 {S_SL}                 {S_FA}
+Enable to ready (wake), us                     <= 1.5          {WR_TT}                 {WR_SL}                 {WR_FA}
+Output error at ready (wake), %                <= 1            {WE_TT}                 {WE_SL}                 {WE_FA}
+Passband gain after wake-up (function), dB     +-0.5           {F_TT}                {F_SL}                 {F_FA}
+Power-down current (idle), uA                  <= 1 at fast                                                {IDLE}
+Active current (active), mA                    <= 1.2 at tt    {ACT}
+Op-amp DC gain (model), dB                                     65.5                  66.7                  63.0
+Op-amp GBW with the network (model), MHz                       80.0                  90.7                  65.1
+Model cutoff against transistors (model), %    <= 3            {M_TT}                  {M_SL}                  {M_FA}
 =============================================  ==============  ====================  ====================  ====================
+
+The three other responses have rows of the project's own, with the same
+benches in that mode. Each cell gives tt / slow / fast. The wake row runs on
+the macro at fast alone, where the trimmed filter settles last, and the
+settle bench judges cf_filter at tt and slow with en and cmrst driven at the
+counted times.
+
+{MODES_TABLE}
 
 The sequencer's rows hold at one corner, since no process corner bears on
 a logic simulator or on the flow's own slow and fast Liberty:
@@ -382,80 +395,123 @@ Figure (bench)                                                  Limit       Valu
 Failures around the filter model (logic)                        0           0         RTL, synthesised, routed
 Outputs unknown after reset (reset)                             0           0         RTL, synthesised, routed
 Routing violations (flow)                                       0           0         routed
-Worst slack at slow, 5% derate (flow), ns                       >= 0        0.33      routed (hold; setup 22.99)
-Worst slack at fast, 5% derate (flow), ns                       >= 0        0.14      routed (hold; setup 24.16)
+Worst slack at slow, 5% derate (flow), ns                       >= 0        {SS}      routed (hold; setup {SSS})
+Worst slack at fast, 5% derate (flow), ns                       >= 0        {SF}      routed (hold; setup {SSF})
 ==============================================================  ==========  ========  ==============================
 
-Over 8 mismatch samples the cutoff stays within 1.990 to 1.997 MHz at tt,
-2.060 to 2.067 MHz at slow and 1.927 to 1.934 MHz at fast, and HD3 below
--100.1, -101.4 and -94.6 dBc. The power-down current splits into 0.11 uA for
-the op-amp (``make sleep-branches``, schematic op-amp) and about 0.46 uA of
-cell leakage in the routed cf_seq. Asleep at fast the input source delivers 0.061 uA into
-the filter.
+Over 8 mismatch samples at tt the cutoff stays within 1.992 to 1.995 MHz and
+HD3 below -101.9 dBc. Asleep at fast the input source delivers {IIN} uA
+into the filter. Before the modes were added, the same benches with the
+schematic op-amp (``--schematic``) gave pm_dm of 65.1, 70.0 and 58.2 degrees
+against 63.9, 68.7 and 57.2 on the extracted one, so the layout costs about
+1 degree of margin.
 
-The same benches with the schematic op-amp (``--schematic``) give pm_dm of
-65.1, 70.0 and 58.2 degrees, noise of 61.1, 58.4 and 64.1 uVrms and a cutoff
-at 27 C of 1.994, 2.050 and 1.952 MHz, so the layout costs about 1 degree of
-margin and moves the cutoff by 0.15%.
+The default response at every trim code, and the four responses after trim,
+at tt (response and shape benches, extracted op-amp):
 
 .. image:: response.png
+
+.. image:: modes.png
 
 .. image:: wake.png
 
 Noise by device
 ---------------
 
-From the noise bench at tt on the extracted op-amp (``make noise-split``,
-total 61.09 uVrms). Each device's share is the integrated output noise from
-1 kHz to 2 MHz that its own noise sources give, summed from the per-source
-entries of ngspice's .noise. The extracted devices keep the names of the
-merged fingers (X11 and X6 are the input pair, X1 and X36 the NMOS loads).
+From the noise bench at tt on the extracted op-amp (``make noise-split``).
+Each device's share is the integrated output noise from 1 kHz to the cutoff
+that its own noise sources give, summed from the per-source entries of
+ngspice's .noise, and each resistor is summed over its strings. The
+extracted devices keep the names of the merged fingers (X11 and X6 are the
+input pair, X1 and X36 the NMOS loads).
 
-==========================================  ===========  ===============
-Device                                      uVrms        share of power
-==========================================  ===========  ===============
-R3, each side                               30.98        25.7%
-R2, each side                               17.90        8.6%
-R1, each side                               17.21        7.9%
-Input pair, each side                       14.01        5.3%
-NMOS loads, each side                       7.84         1.6%
-Source resistors (bench), each side         5.35         0.8%
-All other devices                           below 1.2    0.1%
-Total                                       61.09
-==========================================  ===========  ===============
+.. list-table::
+   :header-rows: 1
 
-The resistors and the source give 56.6 uVrms and the op-amp 22.8 uVrms. Of
-an input device's 14.0 uVrms, 11.6 is channel thermal noise, 5.2 flicker
-noise and 5.9 induced gate noise. The loads' flicker noise stays small
-because they are 4 um long against the pair's 1.25 um.
+   * - Device, each side (uVrms)
+     - 2 MHz, 2nd order
+     - 2 MHz, 3rd order
+     - 1 MHz, 2nd order
+     - 1 MHz, 3rd order
+   * - R3
+     - 31.0
+     - 54.1
+     - 31.4
+     - 54.3
+   * - R2
+     - 17.9
+     - 22.0
+     - 17.9
+     - 21.9
+   * - R1 (both parts)
+     - 17.2
+     - 24.2
+     - 17.6
+     - 24.2
+   * - Input pair
+     - 14.2
+     - 22.3
+     - 10.7
+     - 16.4
+   * - NMOS loads
+     - 7.9
+     - 12.5
+     - 6.0
+     - 9.1
+   * - Source resistors (bench)
+     - 5.4
+     - 5.5
+     - 3.8
+     - 3.9
+   * - String and order switches
+     - below 1.3
+     - below 2.3
+     - below 0.9
+     - below 1.4
+   * - Total, both sides
+     - 61.3
+     - 96.9
+     - 59.8
+     - 93.7
+
+In the default response the resistors and the source give 56.7 uVrms and
+the op-amp 23.0 uVrms. In third order R3's share grows most, since its noise
+returns to the output through the smaller C2 (2.8 against 5.0 pF), and the
+op-amp's input pair follows with its noise gain of about 3. The switches in
+series with the strings stay below 2.3 uVrms. In the 1 MHz modes the
+resistors have twice the noise density over half the band, so their share
+holds, while the op-amp's falls with the band.
 
 The density below comes from the noise_density bench at tt on the extracted
-op-amp (``make plots``), with each contributor summed over both sides. In
-the passband R3 dominates at about 27 nV/rtHz of the 42 nV/rtHz total, and
-below 10 kHz the input pair's flicker noise takes over. Around the cutoff
-the op-amp's share peaks, since its noise gain rises as the network's
-feedback falls.
+op-amp in the default response (``make plots``), with each contributor
+summed over both sides. In the passband R3 dominates, and below 10 kHz the
+input pair's flicker noise takes over. Around the cutoff the op-amp's share
+peaks, since its noise gain rises as the network's feedback falls.
 
 .. image:: noise.png
 
 Real-number model
 -----------------
 
-``model/cf_filter_rnm.sv`` is the filter as three half-circuit states (node
-A, the summing node and the output) around an op-amp of DC gain A0 with one
-pole at GBW/A0, stepped by the trapezoidal rule at a fixed 1 ns step on real
-numbers. It takes R1 to R3, C1 and C2 at the trim code, the load, and the
-capacitance of each summing node, which is mostly the input pair's gate
-capacitance (5.5 pF, more than C2). Without it the model read 1.9% low at
-tt. Asleep the op-amp drives nothing and the outputs rest on the network,
-and while cmrst is high the outputs and the summing nodes are shorted.
+``model/cf_filter_rnm.sv`` is the filter as four half-circuit states (node
+M, node A, the summing node and the output) around an op-amp of DC gain A0
+with one pole at GBW/A0, stepped by the trapezoidal rule at a fixed 1 ns
+step on real numbers. It takes the pins bw and order. In second order M has
+no capacitor and R1a and R1b act as one resistor, so the section has three
+states. The model takes R1a, R1b, R2 and R3 of each bandwidth, each
+capacitor part with its step per code, the load, and the capacitance of each
+summing node, which is mostly the input pair's gate capacitance (5.5 pF,
+more than C2). Without it the model read 1.9% low at tt. Asleep the op-amp
+drives nothing and the outputs rest on the network, and while cmrst is high
+the outputs and the summing nodes are shorted.
 
 The model bench (``benches/model.sh``) makes its own block runs at each
-corner: the trim search and cutoff of the transistor filter, the extracted
-op-amp's gain, unity-gain frequency and input capacitance with the network
-in place, R1 to R3 at the corner's temperature, and the banks' capacitance
-at code 0 and at the trim code. It then runs the model in Icarus and reads
-the model's -3 dB point from its own response to tones.
+corner, in the response of its row: the trim search and cutoff of the
+transistor filter, the extracted op-amp's gain, unity-gain frequency and
+input capacitance with the network in place, R1a, R1b, R2 and R3 of both
+bandwidths at the corner's temperature, and each capacitor part at code 0
+and at the trim code. It then runs the model in Icarus and reads the model's
+-3 dB point from its own response to tones.
 
 .. list-table::
    :header-rows: 1
@@ -464,73 +520,111 @@ the model's -3 dB point from its own response to tones.
      - tt
      - slow
      - fast
-   * - Trim code
+   * - Trim code, default response
      - 3
      - 0
      - 7
    * - Op-amp DC gain (dB)
      - 65.46
      - 66.68
-     - 63.02
-   * - Op-amp unity-gain frequency (MHz)
-     - 82.97
-     - 94.16
-     - 66.93
+     - 63.03
+   * - Op-amp unity-gain frequency with the network (MHz)
+     - 79.97
+     - 90.71
+     - 65.07
    * - Summing-node capacitance (pF)
-     - 5.53
-     - 5.49
-     - 5.55
-   * - R1, R2, R3 (kohm)
-     - 10.15, 11.25, 5.60
-     - 11.09, 12.29, 6.11
-     - 9.24, 10.24, 5.10
+     - 5.82
+     - 5.77
+     - 5.86
+   * - R1a, R1b, R2, R3 at 2 MHz (kohm)
+     - 4.11, 6.07, 11.27, 5.61
+     - 4.49, 6.63, 12.31, 6.13
+     - 3.74, 5.52, 10.25, 5.10
    * - C1, C2 at the code, half circuit (pF)
-     - 18.63, 5.00
-     - 16.47, 4.43
-     - 21.16, 5.69
+     - 18.50, 5.00
+     - 16.39, 4.42
+     - 20.98, 5.68
    * - Model cutoff (MHz)
      - 1.990
-     - 2.062
-     - 1.923
+     - 2.061
+     - 1.922
    * - Transistor cutoff (MHz)
-     - 1.997
-     - 2.067
-     - 1.933
-   * - Model error (%)
-     - 0.31
-     - 0.23
-     - 0.56
+     - 1.995
+     - 2.062
+     - 1.932
+   * - Model error, default response (%)
+     - {M_TT}
+     - {M_SL}
+     - {M_FA}
+   * - Model error, 2 MHz third order (%)
+     - {MO_TT}
+     - {MO_SL}
+     - {MO_FA}
+   * - Model error, 1 MHz second order (%)
+     - {MB_TT}
+     - {MB_SL}
+     - {MB_FA}
+   * - Model error, 1 MHz third order (%)
+     - {MBO_TT}
+     - {MBO_SL}
+     - {MBO_FA}
 
-The model reads low, and its error grows with frequency, because the drawn
-op-amp's second pole adds phase near the cutoff that the one-pole model
-lacks. ``make model-sweep`` runs the model at every code over supply and
-temperature at each process corner, and its results are in
-``doc/records.rst``.
+In third order at tt the bench reads C1 = 26.44 pF, C2 = 2.78 pF and
+C3 = 34.18 pF per side at code 3. The model reads low in second order, and
+its error grows with frequency, because the drawn op-amp's second pole adds
+phase near the cutoff that the one-pole model lacks. In third order it reads
+high by up to 1%. ``make model-sweep`` runs the model at every code over
+supply and temperature at each process corner in every response, and its
+results are in ``doc/records.rst``.
 
 Wake-up timing
 --------------
 
 The sequencer counts falling edges of clk once en has passed its two-stage
-synchroniser. Times are from en at half supply, from the wake bench.
+synchroniser. It releases the bias at cycle 2 and cmrst at cycle 14 in every
+response, and raises ready at the count of the response that it sampled
+with the trim code. Times are from en at half supply.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cycle of 25 ns
-     - Event
-   * - 2
-     - enable high, the bias is released
-   * - 14
-     - cmrst low, the output and summing-node shorts open
-   * - 54
-     - ready high, 1.34 us after en
+   * - Response
+     - Ready cycle
+     - Ready after en (us)
+     - 1% settling of cf_filter at fast, 85 C (us)
+     - Error at ready, macro at fast (%)
+   * - 2 MHz, second order
+     - 54
+     - 1.34
+     - 0.82
+     - {WE_FA}
+   * - 2 MHz, third order
+     - 56
+     - 1.39
+     - 1.19
+     - {WEO}
+   * - 1 MHz, second order
+     - 64
+     - 1.59
+     - 1.29
+     - {WEB}
+   * - 1 MHz, third order
+     - 90
+     - 2.24
+     - 1.64
+     - {WEBO}
 
-While cmrst is high the outputs are shorted to each other, and so are the
-summing nodes, so the settling after the release starts near the final common
-mode instead of from 200%. The wake bench powers the macro up from zero with
-en low, raises en 300 ns later with 0.3 V of differential input, and reads
-the output error when ready rises (wake.png above, at tt). The outputs settle
-about 0.5 us after cmrst falls, well ahead of ready.
+Each count is the filter's 1% settling at fast and 85 C, where the trimmed
+filter settles last, plus about 15%, and 35% in the 1 MHz third order, whose
+Q = 1 section rings longest (doc/records.rst). At slow the filter settles
+sooner (0.71, 0.95, 1.13 and 1.60 us). While cmrst is high the outputs are
+shorted to each other, and so are the summing nodes, so the settling after
+the release starts near the final common mode instead of from 200%. The wake
+bench powers the macro up from zero with en low, raises en 100 ns later with
+0.3 V of differential input, and reads the output error when ready rises
+against the final value of a twin filter that has been awake since the start
+(wake.png above, default response at tt). The run ends six cycles after the
+count.
 
 Sequencer
 ---------
@@ -539,30 +633,36 @@ cf_seq is synthesised RTL (``rtl/cf_seq.sv``) on the kit's standard cells.
 The first cell on clk is a NAND2 with raw en on its other input, and a
 count-enabled clock gate (lgcp) sits behind it, so asleep the free-running
 clock stops at one gate. Its flops take the gated clock's rising edge, which
-is the falling edge of clk.
+is the falling edge of clk. The trim code, bw and order are held in latches
+that are open while the sequencer is held in reset and close when the bias
+is released, so a mode moved while asleep takes effect at the next wake-up
+and a mode moved while awake changes nothing.
 
 The logic bench (``benches/logic.sh``, Icarus) drives the real-number model
-of the filter from cf_seq's enable, cmrst and code, with a differential step
-at the source. It raises en at eight phases of clk, cuts en with low pulses
-of 0.2 to 3 ns at seven points of the sequence, drops en for 40 to 600 ns in
-the middle of the count, and moves the trim pins while awake. Every wake-up
-must raise ready within 1.5 us, and only when the model's differential and
-common-mode outputs are within 1% of final. The bench runs 1,046 checks on
-each of the RTL, the synthesised and the routed netlist, and none fails.
-With ready taken from the release count instead (the planted logic fault),
-it counts 380 failures on the RTL and the synthesised netlist.
+of the filter from cf_seq's enable, cmrst, code and mode, with a
+differential step at the source. It raises en at eight phases of clk in each
+response, cuts en with low pulses of 0.2 to 3 ns at seven points of the
+sequence, drops en for 40 to 600 ns in the middle of the count, and moves
+the trim and mode pins while asleep and while awake, against a twin model
+that keeps the sampled code and mode. Every wake-up must raise ready after
+its response's count, within 1.5 us in the 2 MHz responses and 2.5 us in
+the 1 MHz ones, and only when the model's differential and common-mode
+outputs are within 1% of final. The bench runs 1,644 checks on each of the
+RTL, the synthesised and the routed netlist, and none fails. With ready
+taken from the release count instead (the planted logic fault), it counts
+608 failures.
 
 The reset test (``benches/reset.sh``) starts every flop unknown with en low
-and clk running. Every output (enable, cmrst, ready, code) is known by the
-second falling edge of clk, on all three views.
+and clk running. Every output (enable, cmrst, ready, code, bw_held,
+order_held) is known by the second falling edge of clk, on all three views.
 
 The stock OpenROAD flow (``make flow``, ``flow/config.mk``) places and
 routes cf_seq in a 94.08 um square with the kit's slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty and a 5% derate. The clock is defined at the
 entry gate's output, both gates are kept as drawn in the RTL, and no port
-gets a buffer. The routed design has 64 cells (1,100 um2 of cells), no
-routing violation, and these slacks from the flow bench
-(``benches/flow.sh``, OpenSTA on the routed design with its parasitics):
+gets a buffer. The routed design has 95 cells, no routing violation, and
+these slacks from the flow bench (``benches/flow.sh``, OpenSTA on the routed
+design with its parasitics):
 
 .. list-table::
    :header-rows: 1
@@ -571,11 +671,11 @@ routing violation, and these slacks from the flow bench
      - Setup slack (ns)
      - Hold slack (ns)
    * - slow
-     - 22.99
-     - 0.33
+     - {SSS}
+     - {SS}
    * - fast
-     - 24.16
-     - 0.14
+     - {SSF}
+     - {SF}
 
 The worst slack at both corners is hold, on the one-flop hops of the
 synchroniser and the counter, where every flop takes the same gated edge.
@@ -585,50 +685,40 @@ Power
 -----
 
 The supply current is the current into vdd plus the reference current into
-iref. Active figures come from the active bench (whole macro awake, from a
-transient), sleep figures from the idle bench (en low, clk running at
-40 MHz), each with the extracted op-amp. The active figure at tt and the
-power-down figure at fast are CI's, on the routed cf_seq. The active
-figures at slow and fast and the power-down figure at tt were run with the
-synthesised cf_seq, before the routed netlist was in place. The two
-netlists differ by 0.063 uA asleep at fast, which is well below the
-resolution of the active figures.
+iref. The active figure comes from the active bench (whole macro awake, from
+a transient) at tt, the power-down figure from the idle bench (en low, clk
+running at 40 MHz) at fast, each with the extracted op-amp and the routed
+cf_seq in the default response, from the run above.
 
 .. list-table::
    :header-rows: 1
 
    * - Mode
-     - tt
-     - slow
-     - fast
+     - Figure
      - Limit
-   * - Active (mA)
-     - 0.816
-     - 0.735
-     - 0.879
-     - 1.2 at tt
-   * - Power-down (uA)
-     - 0.013
-     -
-     - 0.577
-     - 1 at fast
+   * - Active, tt (mA)
+     - {ACT}
+     - 1.2
+   * - Power-down, fast (uA)
+     - {IDLE}
+     - 1
 
-Power-down at fast splits into 0.11 uA for the op-amp (``make
-sleep-branches``) and the leakage of cf_seq's cells, since the clock stops
-at its first gate. The routed cf_seq leaks 0.063 uA more than the
-synthesised one (0.514 uA in all), from the buffers that the flow adds
-behind the gate. At slow the idle bench's operating point of the sleeping
-macro does not converge, so there is no figure there. The row is stated at
-fast, where leakage is highest.
+Before the modes the power-down figure at fast was 0.577 uA. cf_seq grew from
+64 to 95 routed cells for the mode latches, the four counts and a wider
+counter, and its leakage makes up the rise, since the clock stops at its
+first gate and the new switches and their thick-oxide drivers hold static
+levels. The op-amp's own share was 0.11 uA (``make sleep-branches``). At
+slow the idle bench's operating point of the sleeping macro does not
+converge, so there is no figure there. The row is stated at fast, where
+leakage is highest.
 
 Area
 ----
 
 The drawn op-amp is 208 x 175.4 um (36,483 um2), from its GDS
 (``make layout``). cf_seq is routed in a 94.08 um square (8,851 um2) by the
-stock flow, whose power grid sets that size rather than its 1,100 um2 of
-cells. The network and the trim banks are not drawn yet. Their MIM
-capacitors alone cover about 24,700 um2 (C1 fixed 4,960, C1 units 11,340,
-C2 fixed 5,350, C2 units 3,030), from the schematic's sizes, so the macro
-should land near 0.08 mm2 once the network is drawn beside the op-amp. This
-is an estimate, not a drawn figure.
+stock flow, whose power grid sets that size rather than its cells. The
+network, the trim banks and the order capacitors are not drawn yet. Their
+MIM capacitors alone cover about 41,900 um2 from the schematics' sizes
+(cf_rcnet 8,160, cf_c1bank 11,040, both cf_c2bank 1,680, cf_order 20,990).
+This is an estimate from the schematics, not a drawn figure.

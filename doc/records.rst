@@ -3,7 +3,9 @@ Recorded runs
 
 Runs that stay outside CI are recorded here with the command that made them,
 and each says whether the op-amp in it was the schematic or the extracted
-layout. The network, the trim banks and cf_seq are schematic in every run.
+layout. The network, the trim banks and the order capacitors are schematic
+in every run. The sections up to the model sweep are of the default
+response before the modes were added.
 
 cf_opamp asleep at the fast corner
 ----------------------------------
@@ -243,3 +245,53 @@ and tt the one-pole op-amp built from the unity-gain frequency has a gain of
 41.5 at -88.9 degrees, where the drawn op-amp has 36.2 at -91.3 degrees
 because of its second pole. A hand calculation of the model's cutoff with
 the measured gain at 2 MHz brings the error at tt to -0.05%.
+
+Ready counts of the modes
+-------------------------
+
+The counts were set from the settle bench's deck, as ``signoff sim
+signoff/cruisefilter.toml settle --corner tt`` writes it, rerun in plain
+ngspice with the corners changed by hand, the counts raised to 130 so that
+the run goes on, and the last time that each error falls through 1%
+measured (``meas tran ... when err=1 fall=last``). The op-amp is the
+extracted layout. These runs came before the unused plates' keepers moved
+from vss to cmref, which changes no settling. Times are from en, with cmrst
+falling at cycle 14.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Response
+     - fast, differential (us)
+     - fast, common mode (us)
+     - slow, differential (us)
+     - slow, common mode (us)
+     - Count chosen (ready, us)
+   * - 2 MHz, second order
+     - 0.821
+     - 0.586
+     - 0.713
+     - 0.628
+     - 54 (1.34), unchanged
+   * - 2 MHz, third order
+     - 1.190
+     - 0.581
+     - 0.954
+     - 0.624
+     - 56 (1.39)
+   * - 1 MHz, second order
+     - 1.293
+     - 0.580
+     - 1.130
+     - 0.619
+     - 64 (1.59)
+   * - 1 MHz, third order
+     - 1.642
+     - 0.578
+     - 1.596
+     - 0.620
+     - 90 (2.24)
+
+The trimmed filter settles last at fast and 85 C in every response, as
+planned. The 1 MHz third-order count was first 80 (1.99 us), where the
+macro's wake bench at fast read 0.79% (design failures).
