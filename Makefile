@@ -42,10 +42,15 @@ CONFIGS := signoff/cf_opamp.toml $(CONFIG)
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# signoff first, so that its long macro runs start at once and the tests run
-# beside them
-check:
-	$(MAKE) --no-print-directory -j4 signoff test rules
+# The build runs first and alone, since the stock flow must not share a make
+# job server. signoff then starts its long macro runs while the tests run
+# beside it.
+check: all
+	$(MAKE) --no-print-directory signoff & signoff=$$!; \
+	$(MAKE) --no-print-directory test rules; tests=$$?; \
+	wait $$signoff; signed=$$?; \
+	echo "make check: tests exit $$tests, signoff exit $$signed"; \
+	[ $$tests -eq 0 ] && [ $$signed -eq 0 ]
 
 # output noise device by device at the typical corner in each response, extracted op-amp
 noise-split: all
