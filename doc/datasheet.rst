@@ -367,15 +367,15 @@ Fitted Q (shape)                               0.707 +- 2%     0.707            
 HD3, 200 kHz, 0.6 Vpp out (hd3), dBc           <= -60          -102.3                -108.0                -96.3
 Differential phase margin (stability), deg     >= 50           64.1                  68.7                  57.3
 Common-mode phase margin (stability), deg      >= 50           66.7                  67.7                  65.3
-Start-up from either rail (startup), us        <= 1            {S_TT}                 {S_SL}                 {S_FA}
-Enable to ready (wake), us                     <= 1.5          {WR_TT}                 {WR_SL}                 {WR_FA}
-Output error at ready (wake), %                <= 1            {WE_TT}                 {WE_SL}                 {WE_FA}
-Passband gain after wake-up (function), dB     +-0.5           {F_TT}                {F_SL}                 {F_FA}
-Power-down current (idle), uA                  <= 1 at fast                                                {IDLE}
-Active current (active), mA                    <= 1.2 at tt    {ACT}
+Start-up from either rail (startup), us        <= 1            0.131                 0.215                 0.131
+Enable to ready (wake), us                     <= 1.5          1.341                 1.342                 1.341
+Output error at ready (wake), %                <= 1            0.018                 0.036                 0.010
+Gain at 400 kHz after wake-up (function), dB   +-0.5           -0.014                0.064                 -0.106
+Power-down current (idle), uA                  <= 1 at fast                                                0.749
+Active current (active), mA                    <= 1.2 at tt    0.816
 Op-amp DC gain (model), dB                                     65.5                  66.7                  63.0
 Op-amp GBW with the network (model), MHz                       80.0                  90.7                  65.1
-Model cutoff against transistors (model), %    <= 3            {M_TT}                  {M_SL}                  {M_FA}
+Model cutoff against transistors (model), %    <= 3            0.24                  0.04                  0.50
 =============================================  ==============  ====================  ====================  ====================
 
 The three other responses have rows of the project's own, with the same
@@ -384,7 +384,87 @@ the macro at fast alone, where the trimmed filter settles last, and the
 settle bench judges cf_filter at tt and slow with en and cmrst driven at the
 counted times.
 
-{MODES_TABLE}
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench), tt / slow / fast
+     - Limit
+     - 2 MHz, 2nd order
+     - 2 MHz, 3rd order
+     - 1 MHz, 2nd order
+     - 1 MHz, 3rd order
+   * - Output noise, 1 kHz to the cutoff (noise), uVrms
+     - at most 120
+     - 61.3 / 58.6 / 64.2
+     - 96.9 / 93.4 / 102.9
+     - 59.8 / 57.5 / 62.2
+     - 93.7 / 91.1 / 98.6
+   * - Cutoff at -20, 27, 85 C (cutoff), MHz
+     - nominal within 8%
+     - 2.009, 1.995, 1.972 / 2.062, 2.048, 2.026 / 1.968, 1.954, 1.932
+     - 2.034, 2.019, 1.996 / 1.934, 1.920, 1.897 / 1.980, 1.966, 1.943
+     - 1.004, 0.997, 0.985 / 1.032, 1.024, 1.013 / 0.983, 0.976, 0.964
+     - 1.024, 1.017, 1.006 / 0.975, 0.968, 0.957 / 0.999, 0.991, 0.980
+   * - Fitted Q (shape)
+     - 0.693 to 0.721
+     - 0.707 / 0.710 / 0.705
+     -  
+     - 0.707 / 0.713 / 0.702
+     -  
+   * - Largest departure from the ideal, 0.1 fc to fc (shape3), dB
+     - at most 0.5
+     -  
+     - 0.16 / 0.15 / 0.12
+     -  
+     - 0.06 / 0.07 / 0.01
+   * - Attenuation at 10 fc (shape3), dB
+     - at least 57
+     -  
+     - 60.0 / 60.3 / 59.1
+     -  
+     - 60.0 / 60.2 / 59.5
+   * - HD3, fc/10, 0.6 Vpp out (hd3), dBc
+     - at most -60
+     - -102.3 / -108.0 / -96.3
+     - -99.6 / -87.8 / -95.5
+     - -103.8 / -104.6 / -99.9
+     - -102.1 / -94.2 / -98.3
+   * - Differential phase margin (stability), deg
+     - at least 50
+     - 64.1 / 68.7 / 57.3
+     - 79.9 / 84.1 / 72.2
+     - 59.2 / 63.9 / 52.0
+     - 73.7 / 78.6 / 65.3
+   * - Common-mode phase margin (stability), deg
+     - at least 50
+     - 66.7 / 67.7 / 65.3
+     - 64.7 / 65.7 / 63.2
+     - 65.3 / 66.5 / 64.1
+     - 63.0 / 64.3 / 61.7
+   * - Enable to ready on the macro (wake), us
+     - 1.5 (2 MHz), 2.5 (1 MHz)
+     - 1.341 / 1.342 / 1.341
+     - - / - / 1.391
+     - - / - / 1.591
+     - - / - / 2.241
+   * - Output error at ready on the macro (wake), %
+     - at most 1
+     - 0.018 / 0.036 / 0.010
+     - - / - / 0.146
+     - - / - / 0.204
+     - - / - / 0.207
+   * - Error of cf_filter at the counted ready (settle), %
+     - at most 1
+     -  
+     - 0.196 / 0.120 / -
+     - 0.269 / 0.191 / -
+     - 0.027 / 0.111 / -
+   * - Model cutoff against transistors (model), %
+     - at most 3
+     - 0.24 / 0.04 / 0.50
+     - 0.51 / 1.00 / 0.16
+     - 0.09 / 0.17 / 0.04
+     - 0.50 / 0.61 / 0.40
 
 The sequencer's rows hold at one corner, since no process corner bears on
 a logic simulator or on the flow's own slow and fast Liberty:
@@ -395,12 +475,12 @@ Figure (bench)                                                  Limit       Valu
 Failures around the filter model (logic)                        0           0         RTL, synthesised, routed
 Outputs unknown after reset (reset)                             0           0         RTL, synthesised, routed
 Routing violations (flow)                                       0           0         routed
-Worst slack at slow, 5% derate (flow), ns                       >= 0        {SS}      routed (hold; setup {SSS})
-Worst slack at fast, 5% derate (flow), ns                       >= 0        {SF}      routed (hold; setup {SSF})
+Worst slack at slow, 5% derate (flow), ns                       >= 0        0.31      routed (hold; setup 22.59)
+Worst slack at fast, 5% derate (flow), ns                       >= 0        0.13      routed (hold; setup 24.00)
 ==============================================================  ==========  ========  ==============================
 
 Over 8 mismatch samples at tt the cutoff stays within 1.992 to 1.995 MHz and
-HD3 below -101.9 dBc. Asleep at fast the input source delivers {IIN} uA
+HD3 below -101.9 dBc. Asleep at fast the input source delivers 0.016 uA
 into the filter. Before the modes were added, the same benches with the
 schematic op-amp (``--schematic``) gave pm_dm of 65.1, 70.0 and 58.2 degrees
 against 63.9, 68.7 and 57.2 on the extracted one, so the layout costs about
@@ -553,21 +633,21 @@ and at the trim code. It then runs the model in Icarus and reads the model's
      - 2.062
      - 1.932
    * - Model error, default response (%)
-     - {M_TT}
-     - {M_SL}
-     - {M_FA}
+     - 0.24
+     - 0.04
+     - 0.50
    * - Model error, 2 MHz third order (%)
-     - {MO_TT}
-     - {MO_SL}
-     - {MO_FA}
+     - 0.51
+     - 1.00
+     - 0.16
    * - Model error, 1 MHz second order (%)
-     - {MB_TT}
-     - {MB_SL}
-     - {MB_FA}
+     - 0.09
+     - 0.17
+     - 0.04
    * - Model error, 1 MHz third order (%)
-     - {MBO_TT}
-     - {MBO_SL}
-     - {MBO_FA}
+     - 0.50
+     - 0.61
+     - 0.40
 
 In third order at tt the bench reads C1 = 26.44 pF, C2 = 2.78 pF and
 C3 = 34.18 pF per side at code 3. The model reads low in second order, and
@@ -597,22 +677,22 @@ with the trim code. Times are from en at half supply.
      - 54
      - 1.34
      - 0.82
-     - {WE_FA}
+     - 0.010
    * - 2 MHz, third order
      - 56
      - 1.39
      - 1.19
-     - {WEO}
+     - 0.146
    * - 1 MHz, second order
      - 64
      - 1.59
      - 1.29
-     - {WEB}
+     - 0.204
    * - 1 MHz, third order
      - 90
      - 2.24
      - 1.64
-     - {WEBO}
+     - 0.207
 
 Each count is the filter's 1% settling at fast and 85 C, where the trimmed
 filter settles last, plus about 15%, and 35% in the 1 MHz third order, whose
@@ -671,11 +751,11 @@ design with its parasitics):
      - Setup slack (ns)
      - Hold slack (ns)
    * - slow
-     - {SSS}
-     - {SS}
+     - 22.59
+     - 0.31
    * - fast
-     - {SSF}
-     - {SF}
+     - 24.00
+     - 0.13
 
 The worst slack at both corners is hold, on the one-flop hops of the
 synchroniser and the counter, where every flop takes the same gated edge.
@@ -697,10 +777,10 @@ cf_seq in the default response, from the run above.
      - Figure
      - Limit
    * - Active, tt (mA)
-     - {ACT}
+     - 0.816
      - 1.2
    * - Power-down, fast (uA)
-     - {IDLE}
+     - 0.749
      - 1
 
 Before the modes the power-down figure at fast was 0.577 uA. cf_seq grew from

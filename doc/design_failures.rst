@@ -314,7 +314,7 @@ With the C1/C2 predistortion moved to a compromise between the bandwidths
 op-amp's finite GBW differs by 0.020 between the bandwidths, against about
 0.013 by hand, and no single predistortion holds both within 1% of 0.707.
 C2 went back to 5.03 pF, and bw now switches in 5.8% more C1 (C1WA and C1WB
-in cf_rcnet). Q is 0.707 in both modes at tt, and within 0.7045 to 0.7133
+in cf_rcnet). Q is 0.707 in both modes at tt, and within 0.702 to 0.713
 at every corner.
 
 Cutoff low after the switches went in
@@ -360,3 +360,34 @@ The trim search compares each code's cutoff with the mode's target,
 mode_fc. A deck without it printed ngspice errors and still finished with
 trim_code = -1. The search now stops with an error when no code was chosen,
 and a known-answer case (tests/cases/trim_no_target.sp) must fail.
+
+Macro wake-up at slow in the 2 MHz third-order response
+-------------------------------------------------------
+
+The macro's wake bench at slow in the 2 MHz third-order response (``make
+wake-modes``) stopped at 1.228 us with 'timestep too small' at the trim pin
+t0, behind its 200 ohm driver. The same bench finishes in the other
+responses at slow and in every response at tt and fast, and the settle bench
+on cf_filter at slow gives 0.120% at the counted ready. It is not mended
+yet. Gear integration and the tolerances of the other macro benches are
+already in place, and the earlier stops of this kind moved from node to node
+with small changes, so the fix is left to a run with the drawn network.
+
+Sleeping macro's operating point at slow
+----------------------------------------
+
+With the modes in place, the trim search of the wake bench at slow failed at
+code 5: gmin and source stepping and the transient operating point all
+failed, ngspice kept the previous code's cutoff, and the error voided the
+run. The macro benches now set rshunt = 1e12 (1 Tohm from every node to
+ground), with which every code converges. It adds about 1 nA to the idle
+figure at fast.
+
+Start-up from the rail dropped at slow
+--------------------------------------
+
+The startup bench held the outputs at vdd with .ic. At slow the operating
+point with the outputs at 1.14 V fell back to its transient form, which
+drops the .ic, so the run started at the settled state and the measurement
+found no recovery. A bench switch now holds the outputs at the rail through
+the operating point and releases them at 1 ns. Recovery at slow is 0.215 us.

@@ -129,8 +129,9 @@ that held for the plan, its fix and the test or run that covers it.
        corner against 0.707, because the op-amp's finite GBW adds phase in
        the MFB loop.
      - moderate
-     - C1/C2 is drawn at 3.72 instead of 4.02 for the drawn op-amp, and the
-       trim is centred again at code 3.
+     - C1/C2 is drawn at 3.72 instead of 4.02 for the drawn op-amp (3.63
+       since the modes' switches went in), and the trim is centred again at
+       code 3.
      - shape bench with the fitted Q, and the project's row q (0.707 within
        2% at every corner)
    * - F3
@@ -196,7 +197,7 @@ when the macro is drawn.
        bandwidths, more than a predistortion between them can hold within
        1%. bw therefore adds 5.8% to C1 (C1WA and C1WB in cf_rcnet), and the
        2 MHz predistortion stays.
-     - rows q and q_bw at every corner (0.7045 to 0.7133)
+     - rows q and q_bw at every corner (0.702 to 0.713)
    * - N3
      - In third order C2 falls to 2.8 pF, so R3's noise returns through it
        at twice the second-order share and the op-amp's noise gain is 3.0

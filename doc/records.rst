@@ -208,43 +208,52 @@ which starts asleep.
 Model cutoff over process, supply and temperature
 -------------------------------------------------
 
-``make model-sweep`` (``scripts/model_sweep.py``, 7.5 minutes) runs the
-model's block simulations at each process corner (tt with typical passives,
-ss with wcs, ff with bcs), supply (1.14, 1.2 and 1.26 V) and temperature
-(-20, 27 and 85 C): the extracted op-amp's gain, unity-gain frequency and
-input capacitance, R1 to R3, and C1 and C2 at every code. It then runs the
-model at each of the 216 points. The trim code is the one that the
-transistor trim search picks at 27 C and 1.2 V. None of the 216 points
-failed.
+``make model-sweep`` (``scripts/model_sweep.py``) runs the model's block
+simulations at each process corner (tt with typical passives, ss with wcs,
+ff with bcs), supply (1.14, 1.2 and 1.26 V) and temperature (-20, 27 and
+85 C) in each of the four responses: the extracted op-amp's gain,
+unity-gain frequency and input capacitance, R1a, R1b, R2 and R3, and each
+capacitor part at every code. It then runs the model at each of the 864
+points. The trim code is the one that the transistor trim search picks at
+27 C and 1.2 V in that response. None of the 864 points failed. The run took
+50.2 minutes on two cores, niced beside a CI run, on this commit's circuit.
 
 .. list-table::
    :header-rows: 1
 
-   * - Process
+   * - Response
+     - Process
      - Code
-     - Model cutoff at that code over supply and temperature (MHz)
-     - Model error against the transistors at 27 C and 1.2 V, codes 0 to 7
-   * - tt, typical passives
-     - 3
-     - 1.962 to 2.008
-     - -0.61% to -0.11%
-   * - ss, wcs passives
-     - 0
-     - 2.016 to 2.063
-     - -0.38% to +0.02%
-   * - ff, bcs passives
-     - 7
-     - 1.922 to 1.966
-     - -0.92% to -0.25%
+     - Trimmed model cutoff over supply and temperature (MHz)
+     - Largest model error at 27 C and 1.2 V, codes 0 to 7
+   * - 2 MHz, 2nd order
+     - tt / ss / ff
+     - 3 / 0 / 7
+     - 1.961-2.008 / 2.014-2.063 / 1.921-1.967
+     - 0.46% / 0.24% / 0.75%
+   * - 2 MHz, 3rd order
+     - tt / ss / ff
+     - 3 / 1 / 7
+     - 2.001-2.045 / 1.911-1.954 / 1.945-1.986
+     - 0.54% / 0.72% / 0.39%
+   * - 1 MHz, 2nd order
+     - tt / ss / ff
+     - 3 / 0 / 7
+     - 0.986-1.006 / 1.013-1.034 / 0.965-0.984
+     - 0.13% / 0.17% / 0.11%
+   * - 1 MHz, 3rd order
+     - tt / ss / ff
+     - 3 / 1 / 7
+     - 1.011-1.028 / 0.964-0.981 / 0.984-1.002
+     - 0.50% / 0.72% / 0.42%
 
-Every trimmed cutoff stays inside 1.84 to 2.16 MHz. Supply moves the cutoff
-by less than 0.05%, and temperature by about -2.2% from -20 to 85 C, which
-is mostly the rppd temperature coefficient. The model reads low, and its error
-grows with the cutoff frequency (0.92% at ff and code 0, 3.1 MHz). At 2 MHz
-and tt the one-pole op-amp built from the unity-gain frequency has a gain of
-41.5 at -88.9 degrees, where the drawn op-amp has 36.2 at -91.3 degrees
-because of its second pole. A hand calculation of the model's cutoff with
-the measured gain at 2 MHz brings the error at tt to -0.05%.
+Every trimmed cutoff stays inside 8% of its nominal. Supply moves the
+cutoff by less than 0.05%, and temperature by about -2.2% from -20 to 85 C,
+which is mostly the rppd temperature coefficient. In second order the model
+reads low, and its error grows with the cutoff frequency, because the one-pole
+op-amp lacks the drawn op-amp's second pole. In third order it reads high by
+up to 0.72%. Before the modes the single-response sweep (216 points, 7.5
+minutes) gave 0.92% at most.
 
 Ready counts of the modes
 -------------------------
@@ -295,3 +304,88 @@ falling at cycle 14.
 The trimmed filter settles last at fast and 85 C in every response, as
 planned. The 1 MHz third-order count was first 80 (1.99 us), where the
 macro's wake bench at fast read 0.79% (design failures).
+
+HD3 against swing in each response
+----------------------------------
+
+``make hd3-swing`` runs the hd3 bench at slow (ss, wcs passives, 1.14 V,
+-20 C), where the switch that joins R1's second tap to M has the least gate
+drive, with the source swept from 0.6 to 1.6 Vpp differential at the output
+and a tone at a tenth of the cutoff. The op-amp is the extracted layout. The
+target exits with an error, because each run also judges the hd3 rows at
+every swing, and the two largest swings miss -60 dBc as expected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output (Vpp)
+     - 2 MHz, 2nd order (dBc)
+     - 2 MHz, 3rd order (dBc)
+     - 1 MHz, 2nd order (dBc)
+     - 1 MHz, 3rd order (dBc)
+   * - 0.6
+     - -108.0
+     - -87.8
+     - -104.6
+     - -94.2
+   * - 0.8
+     - -102.6
+     - -82.1
+     - -99.2
+     - -88.4
+   * - 1.0
+     - -97.0
+     - -77.2
+     - -94.2
+     - -83.5
+   * - 1.2
+     - -85.0
+     - -73.0
+     - -85.9
+     - -78.8
+   * - 1.4
+     - -68.6
+     - -66.7
+     - -71.8
+     - -69.9
+   * - 1.6
+     - -56.8
+     - -55.9
+     - -60.2
+     - -58.8
+
+HD3 crosses -60 dBc between 1.4 and 1.6 Vpp in every response. In the 2 MHz
+third-order response M carries about half the output swing through the
+switch MR1M, which sets HD3 at small swing (-87.8 dBc at 0.6 Vpp against
+about -81 dBc by hand for a switch of 0.1% of its string). At large swing the
+op-amp's output stage sets it in every response.
+
+Macro wake-up in each response at tt and slow
+---------------------------------------------
+
+``make wake-modes`` runs the wake bench on the macro (extracted op-amp,
+routed cf_seq) in each new response at tt and slow, which CI leaves to the
+settle bench on cf_filter. The six runs shared the machine with a CI run,
+niced, and took 38 to 48 minutes each. The target exits with an error: each
+run also judges the 1.5 us rows on a 1 MHz run, which it misses by design,
+and one run did not finish.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Response
+     - tt: ready (us), error (%)
+     - slow: ready (us), error (%)
+   * - 2 MHz, 3rd order
+     - 1.391, 0.191
+     - stopped at 1.228 us with 'timestep too small' at the trim pin t0
+   * - 1 MHz, 2nd order
+     - 1.591, 0.245
+     - 1.592, 0.202
+   * - 1 MHz, 3rd order
+     - 2.241, 0.099
+     - 2.242, 0.199
+
+The stopped run is a convergence failure of the transient, not a figure. At
+slow the settle bench gives 0.120% for that response on cf_filter, and the
+macro's wake row at fast holds (1.391 us, 0.146%).

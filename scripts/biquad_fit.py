@@ -107,22 +107,28 @@ def fit(points):
     }
 
 
-def main(argv):
+def run_post(argv, label, measure):
+    """A shape bench's post step: measure the response named on the command
+    line, or the run's shape_response, and print its figures."""
     if len(argv) > 1:
         path = argv[1]
     elif os.environ.get("SIGNOFF_DIR"):
         path = os.path.join(os.environ["SIGNOFF_DIR"], "shape_response")
     else:
-        print("usage: biquad_fit.py FILE", file=sys.stderr)
+        print(f"usage: {os.path.basename(argv[0])} FILE", file=sys.stderr)
         return 2
     try:
-        figures = fit(read_response(path))
+        figures = measure(read_response(path))
     except FitError as error:
-        print(f"biquad fit: {error}", file=sys.stderr)
+        print(f"{label}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return run_post(argv, "biquad fit", fit)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Compares an AC response with the third-order Butterworth: butter3_fit.py [FILE]."""
 import math
-import os
 import sys
 
-from biquad_fit import MIN_POINTS, FitError, f3db, read_response
+from biquad_fit import MIN_POINTS, FitError, f3db, run_post
 
 BAND_LOW = 0.1       # deviation from this many times f3db up to f3db
 STOP = 10.0          # attenuation at this many times f3db
@@ -41,21 +40,7 @@ def shape(points):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "shape_response")
-    else:
-        print("usage: butter3_fit.py FILE", file=sys.stderr)
-        return 2
-    try:
-        figures = shape(read_response(path))
-    except FitError as error:
-        print(f"butter3 fit: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post(argv, "butter3 fit", shape)
 
 
 if __name__ == "__main__":

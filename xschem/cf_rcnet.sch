@@ -84,12 +84,18 @@ T {Second R1b string,
 12.10 kohm, cut at A} 600 -250 0 0 0.2 0.2 {}
 T {R2, two 22.5 kohm
 strings, 11.25 kohm
-with both in} 800 -250 0 0 0.2 0.2 {}
+with both in, 1/(2 Q w0
+C2) at 2.00 MHz and
+C2 of 5 pF} 800 -250 0 0 0.2 0.2 {}
 T {Second R2 string,
 cut at A} 1000 -250 0 0 0.2 0.2 {}
 T {R3, two 11.2 kohm
 strings, 5.60 kohm
-with both in} 1200 -250 0 0 0.2 0.2 {}
+with both in. R2 k/(1 + k)
+with k = 0.990, where Q
+peaks at 0.707 over
+R3/R2, so ratio errors
+leave it there.} 1200 -250 0 0 0.2 0.2 {}
 T {Second R3 string,
 cut at the summing
 node} 1400 -250 0 0 0.2 0.2 {}

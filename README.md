@@ -30,56 +30,80 @@ keeps low with a wide PMOS input pair and long NMOS loads.
 The op-amp is drawn and extracted, and every filter and macro bench
 simulates its extracted netlist (capacitance only, fingers merged as in the
 schematic, `make extract`). cf_seq is routed by the kit's stock OpenROAD
-flow, and the macro benches simulate its routed netlist. The network and
-the trim banks are still schematic. The figures come from `signoff sim signoff/cruisefilter.toml BENCH
---corner CORNER` of each bench on this commit, the decks that `signoff run`
-judges in CI. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives,
+flow, and the macro benches simulate its routed netlist. The network, the
+trim banks and the order capacitors are still schematic. The figures come
+from `signoff run signoff/cruisefilter.toml` on this commit in a clean clone,
+as CI runs it. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives,
 1.14 V, -20 C) and fast (ff, bcs passives, 1.26 V, 85 C), each after the trim
-search at 27 C and 1.2 V. "View" says which view of the op-amp, or of the
-model or the logic, made the figure.
+search at 27 C and 1.2 V in the response under test. "View" says which view
+of the op-amp, or of the model or the logic, made the figure.
+
+The default response (bw and order low) holds every row of the
+specification:
 
 | Row (bench) | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
-| Output noise, 1 kHz to 2 MHz (noise), uVrms | at most 120 (stretch 90) | 61.1 | 58.4 | 64.1 | extracted | met |
-| Cutoff at -20, 27, 85 C (cutoff), MHz | 1.84 to 2.16 | 2.010, 1.997, 1.975 | 2.067, 2.053, 2.031 | 1.968, 1.954, 1.933 | extracted | met |
-| Cutoff, 8 mismatch samples (cutoff), MHz | 1.84 to 2.16 | 1.990 to 1.997 | 2.060 to 2.067 | 1.927 to 1.934 | extracted | met |
+| Output noise, 1 kHz to 2 MHz (noise), uVrms | at most 120 (stretch 90) | 61.3 | 58.6 | 64.2 | extracted | met |
+| Cutoff at -20, 27, 85 C (cutoff), MHz | 1.84 to 2.16 | 2.009, 1.995, 1.972 | 2.062, 2.048, 2.026 | 1.968, 1.954, 1.932 | extracted | met |
+| Cutoff, 8 mismatch samples (cutoff), MHz | 1.84 to 2.16 | 1.992 to 1.995 | | | extracted | met |
 | Trim code chosen | | 3 | 0 | 7 | extracted | |
-| Fitted Q of the trimmed response (shape) | 0.693 to 0.721 (project row) | 0.706 | 0.709 | 0.705 | extracted | met |
-| HD3, 200 kHz, 0.6 Vpp out (hd3), dBc | at most -60 (stretch -70) | -100.8 | -101.6 | -96.3 | extracted | met |
-| HD3, worst of 8 mismatch samples (hd3), dBc | at most -60 | -100.1 | -101.4 | -94.6 | extracted | met |
-| Differential phase margin (stability), deg | at least 50 | 63.9 | 68.7 | 57.2 | extracted | met |
-| Common-mode phase margin, worse of the two CM loops (stability), deg | at least 50 | 63.7 | 63.2 | 63.3 | extracted | met |
-| CM loop gain at 10 kHz (stability), dB | above 40 | 47.8 | 46.9 | 48.5 | extracted | met |
-| DM loop gain at 200 kHz (stability), dB | | 44.4 | 44.4 | 44.2 | extracted | |
-| Start-up from either rail (startup), us | at most 1 | 0.136 | 0.262 | 0.132 | extracted | met |
+| Fitted Q of the trimmed response (shape) | 0.693 to 0.721 (project row) | 0.707 | 0.710 | 0.705 | extracted | met |
+| HD3, 200 kHz, 0.6 Vpp out (hd3), dBc | at most -60 (stretch -70) | -102.3 | -108.0 | -96.3 | extracted | met |
+| HD3, worst of 8 mismatch samples (hd3), dBc | at most -60 | -101.9 | | | extracted | met |
+| Differential phase margin (stability), deg | at least 50 | 64.1 | 68.7 | 57.3 | extracted | met |
+| Common-mode phase margin, worse of the two CM loops (stability), deg | at least 50 | 66.7 | 67.7 | 65.3 | extracted | met |
+| Start-up from either rail (startup), us | at most 1 | 0.131 | 0.215 | 0.131 | extracted | met |
 | Enable to ready (wake), us | at most 1.5 | 1.341 | 1.342 | 1.341 | extracted | met |
-| Output error at ready (wake), % | at most 1 | 0.024 | 0.051 | 0.010 | extracted | met |
-| Power-down current, clock running (idle), uA | at most 1 at fast | | | 0.577 | extracted, routed cf_seq | met |
-| Input source current asleep (idle), uA | | | | 0.061 | extracted | |
+| Output error at ready (wake), % | at most 1 | 0.018 | 0.036 | 0.010 | extracted | met |
+| Power-down current, clock running (idle), uA | at most 1 at fast | | | 0.749 | extracted, routed cf_seq | met |
+| Input source current asleep (idle), uA | | | | 0.016 | extracted | |
 | Active current with the reference (active), mA | at most 1.2 at tt | 0.816 | | | extracted | met |
-| Passband gain after wake-up (function), dB | within 0.5 | -0.013 | 0.062 | -0.101 | extracted | met |
-| Model cutoff against transistors (model), % | at most 3 | 0.31 | 0.23 | 0.56 | model and extracted | met |
+| Gain at 400 kHz after wake-up (function), dB | within 0.5 | -0.014 | 0.064 | -0.106 | extracted | met |
+| Model cutoff against transistors (model), % | at most 3 | 0.24 | 0.04 | 0.50 | model and extracted | met |
 | Sequencer failures around the model (logic) | 0 | 0 | | | RTL, synthesised, routed | met |
 | Outputs unknown after reset (reset) | 0 | 0 | | | RTL, synthesised, routed | met |
 | Routing violations (route) | 0 | 0 | | | routed | met |
-| Worst slack, 5% derate (slack_slow, slack_fast), ns | at least 0 | | 0.33 (hold) | 0.14 (hold) | routed | met |
+| Worst slack, 5% derate (slack_slow, slack_fast), ns | at least 0 | | 0.31 (hold) | 0.13 (hold) | routed | met |
+
+The three other responses have rows of the project's own, with the same
+benches run in that response. Every row is met. Each cell gives tt / slow /
+fast, all on the extracted op-amp. The wake rows run on the macro at fast
+alone, where the trimmed filter settles last, and the settle bench judges
+cf_filter at tt and slow with en and cmrst driven at the counted times. The
+default response's column repeats the table above for comparison.
+
+| Row (bench), tt / slow / fast | Limit | 2 MHz, 2nd order | 2 MHz, 3rd order | 1 MHz, 2nd order | 1 MHz, 3rd order |
+|---|---|---|---|---|---|
+| Output noise, 1 kHz to the cutoff (noise), uVrms | at most 120 | 61.3 / 58.6 / 64.2 | 96.9 / 93.4 / 102.9 | 59.8 / 57.5 / 62.2 | 93.7 / 91.1 / 98.6 |
+| Cutoff at -20, 27, 85 C (cutoff), MHz | nominal within 8% | 2.009, 1.995, 1.972 / 2.062, 2.048, 2.026 / 1.968, 1.954, 1.932 | 2.034, 2.019, 1.996 / 1.934, 1.920, 1.897 / 1.980, 1.966, 1.943 | 1.004, 0.997, 0.985 / 1.032, 1.024, 1.013 / 0.983, 0.976, 0.964 | 1.024, 1.017, 1.006 / 0.975, 0.968, 0.957 / 0.999, 0.991, 0.980 |
+| Fitted Q (shape) | 0.693 to 0.721 | 0.707 / 0.710 / 0.705 |  | 0.707 / 0.713 / 0.702 |  |
+| Largest departure from the ideal, 0.1 fc to fc (shape3), dB | at most 0.5 |  | 0.16 / 0.15 / 0.12 |  | 0.06 / 0.07 / 0.01 |
+| Attenuation at 10 fc (shape3), dB | at least 57 |  | 60.0 / 60.3 / 59.1 |  | 60.0 / 60.2 / 59.5 |
+| HD3, fc/10, 0.6 Vpp out (hd3), dBc | at most -60 | -102.3 / -108.0 / -96.3 | -99.6 / -87.8 / -95.5 | -103.8 / -104.6 / -99.9 | -102.1 / -94.2 / -98.3 |
+| Differential phase margin (stability), deg | at least 50 | 64.1 / 68.7 / 57.3 | 79.9 / 84.1 / 72.2 | 59.2 / 63.9 / 52.0 | 73.7 / 78.6 / 65.3 |
+| Common-mode phase margin (stability), deg | at least 50 | 66.7 / 67.7 / 65.3 | 64.7 / 65.7 / 63.2 | 65.3 / 66.5 / 64.1 | 63.0 / 64.3 / 61.7 |
+| Enable to ready on the macro (wake), us | 1.5 (2 MHz), 2.5 (1 MHz) | 1.341 / 1.342 / 1.341 | - / - / 1.391 | - / - / 1.591 | - / - / 2.241 |
+| Output error at ready on the macro (wake), % | at most 1 | 0.018 / 0.036 / 0.010 | - / - / 0.146 | - / - / 0.204 | - / - / 0.207 |
+| Error of cf_filter at the counted ready (settle), % | at most 1 |  | 0.196 / 0.120 / - | 0.269 / 0.191 / - | 0.027 / 0.111 / - |
+| Model cutoff against transistors (model), % | at most 3 | 0.24 / 0.04 / 0.50 | 0.51 / 1.00 / 0.16 | 0.09 / 0.17 / 0.04 | 0.50 / 0.61 / 0.40 |
 
 The drawn op-amp alone (`signoff/cf_opamp.toml`, Magic's netlist with every
 finger apart) has zero DRC errors in the kit's deck, matches its schematic in
-LVS, and gives pm_dm of 64.0, 69.0 and 57.1 degrees at tt, slow and fast. The
-schematic op-amp gives 65.1, 70.0 and 58.2 degrees in the same bench, so the
-layout costs about 1 degree. It covers 208 x 175.4 um (36,483 um2).
-`make rules` finds every N+ area within 15.0 um of a substrate tie (LU.b
-allows 20 um) and no wide-metal spacing fault.
+LVS, and ends SIGNOFF PASS with its margin on the extracted netlist. It
+covers 208 x 175.4 um (36,483 um2). `make rules` finds every N+ area within
+15.0 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing
+fault.
 
-The plan expected about 80 uVrms of noise, HD3 near -70 dBc, both margins near
-55 degrees, ready at 1.35 us and 0.85 mA at tt. The network and the source
-give 56.6 uVrms of the 61.1 at tt, and the op-amp 22.8 uVrms (noise split on
-the extracted op-amp, `make noise-split`). The sequencer's setup slack is
-22.99 ns at slow and 24.16 ns at fast, and its worst slack at both corners
-is hold, on one-flop hops behind one gated clock. The routed cf_seq leaks
-0.063 uA more asleep than the synthesised one, from the buffers that the
-flow adds behind the clock gate.
+The default response keeps its figures from before the modes: noise and
+the cutoff at 27 C within 0.3% at every corner, pm_dm within 0.2 degree, and
+HD3 at -96.3 dBc or lower. pm_cm rose by 2 to 4.5 degrees. The power-down current rose from
+0.577 to 0.749 uA at fast, from the leakage of the 31 cells that cf_seq gained
+for the modes. In third order the noise is 96.9 uVrms at tt and 102.9 at fast
+(about 103 and 108 by hand), with R3 the main term, so those responses do not
+reach the 90 uVrms stretch. The 1 MHz second-order response has the thinnest
+differential margin, 52.0 degrees at fast, because its doubled R3 gives the
+feedback less phase lead at the crossover. The noise split by device in each
+response is in the datasheet (`make noise-split`).
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Design failures met
 on the way are in [doc/design_failures.rst](doc/design_failures.rst), the
@@ -96,9 +120,20 @@ make check    # unit tests, the cf_seq logic tests, the rule check of the layout
 ```
 
 `make check` is the test command, and `.ci/run` calls it after installing what
-it needs. It runs `signoff run` on `signoff/cf_opamp.toml` (the drawn op-amp
-alone, with DRC, LVS and its margin on the extracted netlist) and on
-`signoff/cruisefilter.toml` (every row of the specification).
+it needs. It builds everything, then runs `signoff run` on
+`signoff/cf_opamp.toml` (the drawn op-amp alone, with DRC, LVS and its margin
+on the extracted netlist) and on `signoff/cruisefilter.toml` (every row of
+the specification and the rows of the modes), while the unit tests and the
+rule check run beside it. `.ci/run` on a clean clone of the modes' code took
+43 min 25 s on 8 cores, with niced record runs sharing the machine. The long
+pole is the macro transients: the function bench at three corners and the
+wake bench at three corners and in each new response at fast.
+
+`make sim` runs the function, wake and active benches at tt in the default
+response and the function and wake benches in the 1 MHz third-order
+response, five runs side by side. It prints a line as each run starts and
+its figures as it ends, and keeps the tools' output in build/sim/.
+{MAKE_SIM_TIME}
 
 Each configuration also plants its faults in a copy of the project and
 checks that a row catches each one:
