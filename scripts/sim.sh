@@ -8,9 +8,11 @@ jobs=${JOBS:-5}
 out=build/sim
 
 # default runs, one a line
+# The wake bench has rows in every response, which --corner tt would all run,
+# so each wake run names its response.
 runs=(
   "function"
-  "wake"
+  "wake --at bw=0 --at order=0"
   "active"
   "function --at bw=1 --at order=1"
   "wake --at bw=1 --at order=1"

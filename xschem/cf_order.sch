@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Third-order mode: C3 at M, C1 addition at A, second-order part of C2, each with its trim bank} -400 -640 0 0 0.4 0.4 {}
+T {Typed out by xschem/cf_order.py, which is edited in its place} -400 -600 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -560 0 0 {name=p1 lab=mp}
 C {devices/iopin.sym} -400 -520 0 0 {name=p2 lab=mn}
 C {devices/iopin.sym} -400 -480 0 0 {name=p3 lab=ap}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Rauch network with R1 tapped at M, bw strings, fixed parts of C1 and C2, input CM sense} -400 -640 0 0 0.4 0.4 {}
+T {Typed out by xschem/cf_rcnet.py, which is edited in its place} -400 -600 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -560 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -520 0 0 {name=p2 lab=inn}
 C {devices/iopin.sym} -400 -480 0 0 {name=p3 lab=ap}

@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Types out xschem/cf_rcnet.sch and xschem/cf_rcnet.sym. Edit this file, run it, and commit all three."""
+import sys
+from pathlib import Path
+
+here = Path(__file__).resolve().parent
+sys.path.insert(0, str(here.parent / "scripts"))
+from xschem_text import Sch, sym  # noqa: E402
+
+s=Sch(source='xschem/cf_rcnet.py', title='Rauch network with R1 tapped at M, bw strings, fixed parts of C1 and C2, input CM sense')
+s.pins([('inp','in'),('inn','in'),('ap','io'),('an','io'),('mp','io'),('mn','io'),('sump','io'),('sumn','io'),
+        ('outp','io'),('outn','io'),('cmref','out'),('bw','in'),('vdd','io'),('vss','io')], y=-560)
+s.lines.append('')
+# halves
+for side,(i,a,m,sm,o,y0) in {'P':('inp','ap','mp','sump','outn',-300),'N':('inn','an','mn','sumn','outp',100)}.items():
+    h='p' if side=='P' else 'n'
+    s.head(0,y0-120,'Positive half' if side=='P' else 'Negative half')
+    s.rppd(0,y0,'R1A1'+side,i,m,'70.85u')
+    s.rppd(200,y0,'R1B1'+side,m,a,'93.37u')
+    s.rppd(400,y0,'R1A2'+side,i,m+'2','57.02u')
+    s.rppd(600,y0,'R1B2'+side,m+'2','r1end'+h,'93.37u')
+    s.rppd(800,y0,'R2A'+side,a,o,'173.85u')
+    s.rppd(1000,y0,'R2B'+side,'r2end'+h,o,'173.85u')
+    s.rppd(1200,y0,'R3A'+side,a,sm,'86.40u')
+    s.rppd(1400,y0,'R3B'+side,a,'r3end'+h,'86.40u')
+    s.cap(1600,y0,'C2'+side,sm,o,'38.57')
+    s.nmos(1800,y0,'MR1M'+side,m,'full',m+'2','160u','0.25u',16)
+    s.nmos(2000,y0,'MR1A'+side,a,'full','r1end'+h,'50u','0.25u',5)
+    s.nmos(2200,y0,'MR2'+side,a,'full','r2end'+h,'30u','0.25u',3)
+    s.nmos(2400,y0,'MR3'+side,sm,'full','r3end'+h,'60u','0.25u',6)
+    if side=='P':
+        s.text(0,y0+50,'''R1a, the first of two
+strings, 9.19 kohm. With
+bw set it alone stands
+with the 0.99 kohm source,
+2 (R1a + 0.99 k).''')
+        s.text(200,y0+50,'''R1b, 12.10 kohm. The
+split at M near 40% of
+R1 keeps C3 smallest.''')
+        s.text(400,y0+50,'''Second R1a string,
+7.40 kohm, so that both
+give 4.10 kohm''')
+        s.text(600,y0+50,'''Second R1b string,
+12.10 kohm, cut at A''')
+        s.text(800,y0+50,'''R2, two 22.5 kohm
+strings, 11.25 kohm
+with both in, 1/(2 Q w0
+C2) at 2.00 MHz and
+C2 of 5 pF''')
+        s.text(1000,y0+50,'''Second R2 string,
+cut at A''')
+        s.text(1200,y0+50,'''R3, two 11.2 kohm
+strings, 5.60 kohm
+with both in. R2 k/(1 + k)
+with k = 0.990, where Q
+peaks at 0.707 over
+R3/R2, so ratio errors
+leave it there.''')
+        s.text(1400,y0+50,'''Second R3 string,
+cut at the summing
+node''')
+        s.text(1600,y0+50,'''C2 fixed, third-order part,
+2.24 pF, 0.80 of the 2.80 pF
+nominal. Bottom plate on the
+output. cf_order adds the
+second-order part.''')
+        s.text(1800,y0+50,'''Joins the second
+tap to M. 19 ohm at ss
+-20 C 1.14 V, 0.1% of
+its string, because M
+carries half the output
+swing and Ron is
+nonlinear there.''')
+        s.text(2000,y0+50,'''60 ohm, 0.5% of its
+string. 10 um fingers
+avoid the narrow-width
+loss, L 0.25 um has the
+lowest threshold.''')
+        s.text(2200,y0+50,'''100 ohm, 0.45%
+of its string''')
+        s.text(2400,y0+50,'''50 ohm, 0.45% of
+its string. At the
+summing node, where
+the swing is least.''')
+    else:
+        for k,x in enumerate(range(0,2600,200)):
+            pass
+        s.text(0,y0+50,'As the positive half')
+s.head(0,420,'C1 fixed and CM sense')
+s.cap(0,540,'C1A','ap','an','49.16')
+s.text(20,590,'''C1 fixed, half, 3.63 pF. The pair gives
+7.27 pF between A+ and A-, which with
+about 0.1 pF of switch and wire parasitics
+per side is 0.80 of the 9.13 pF nominal
+(18.26 pF per side).''')
+s.cap(400,540,'C1B','an','ap','49.16')
+s.text(420,590,'''C1 fixed, other half, flipped so that
+each side carries one bottom plate''')
+s.rppd(800,540,'RCP','inp','cmref','196.645u','0.5u')
+s.text(820,590,'''CM sense, 100.0 kohm. Narrow to keep
+it short. R1, R3 and C1 absorb its
+1% load on the input.''')
+s.rppd(1200,540,'RCN','inn','cmref','196.645u','0.5u')
+s.text(1220,590,'CM sense, as RCP')
+s.cap(1600,540,'C1WA','w1p','w1n','13.22')
+s.cap(1800,540,'C1WB','w1n','w1p','13.22')
+s.text(1600,590,'''C1's 1 MHz addition, two halves of
+0.26 pF flipped, 5.8% of the nominal
+C1. The op-amp lifts Q less at 1 MHz,
+so bw adds C1 to keep Q at 0.707 in
+both bandwidths. Not trimmed, since its
+share moves Q by only 0.6% over the codes.''')
+s.nmos(2000,540,'MW1P','ap','wide','w1p','2u','0.25u')
+s.nmos(2200,540,'MW1N','an','wide','w1n','2u','0.25u')
+s.text(2000,590,'''1.5 kohm, the zero near
+100 MHz''')
+s.nmos(2400,540,'MKWP','w1p','full','cmref','0.3u','0.13u')
+s.nmos(2600,540,'MKWN','w1n','full','cmref','0.3u','0.13u')
+s.text(2400,590,'''Holds the plates at
+cmref in the 2 MHz
+modes, as in cf_order''')
+s.head(0,700,'String switch drive')
+s.pmos(0,800,'MPF','full','bw','vdd','2u','0.4u')
+s.nmos(0,900,'MNF','full','bw','vss','1u','0.45u',model='sg13_hv_nmos')
+s.text(40,950,'''full is high in the 2 MHz modes. Thick oxide,
+since it is a static level that leaks 0.02 nA
+at ff 85 C, and 2 um to turn 600 um of
+switch gate within 200 ns''')
+s.pmos(600,800,'MPW','wide','full','vdd','0.3u','0.4u')
+s.nmos(600,900,'MNW','wide','full','vss','0.3u','0.45u',model='sg13_hv_nmos')
+s.text(640,950,'wide is bw, buffered')
+s.head(0,1060,'Estimated wire loads')
+loads=[('inp',3),('inn',3),('ap',5),('an',5),('mp',3),('mn',3),('sump',3),('sumn',3),('outp',5),('outn',5),('cmref',2),('mp2',2),('mn2',2)]
+for k,(n,c) in enumerate(loads):
+    x=k*120
+    s.lines.append('C {devices/capa.sym} %d 1180 0 0 {name=CW%d m=1 value=%df}'%(x,k+1,c))
+    s.lab(x,1150,n); s.lab(x,1210,'vss')
+s.text(0,1240,'Summing nodes kept short, A and output runs are longer')
+s.write(str(here / 'cf_rcnet.sch'))
+
+sym(str(here / "cf_rcnet.sym"),
+    [("inp", "in", -40), ("inn", "in", 40), ("bw", "in", 100)],
+    [("ap", "inout", -140), ("an", "inout", -120), ("mp", "inout", -80), ("mn", "inout", -60),
+     ("sump", "inout", -20), ("sumn", "inout", 0), ("outp", "inout", 40), ("outn", "inout", 60),
+     ("cmref", "out", 100)],
+    [("vdd", "inout", 0)], [("vss", "inout", 0)], 160,
+    "inp inn ap an mp mn sump sumn outp outn cmref bw vdd vss".split())

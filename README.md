@@ -25,6 +25,21 @@ keeps low with a wide PMOS input pair and long NMOS loads.
  en, clk, trim[2:0], bw, order --> cf_seq (SystemVerilog, kit cells) --> ready
 ```
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | in | Differential input, 0.45 V common mode, driven through 1 kohm per side |
+| outp, outn | out | Differential output, 0.45 V common mode, for a 2 pF sampling capacitor per side |
+| en | in | Enable, high is active, asynchronous to clk; held low until vdd is valid |
+| trim0, trim1, trim2 | in | Capacitor trim code, sampled while en is low and held while awake |
+| bw | in | 1 MHz cutoff when high, 2 MHz when low, sampled with the trim code |
+| order | in | Third-order response when high, second order when low, sampled with the trim code |
+| clk | in | 40 MHz clock, which may run during power-down |
+| iref | in | 10 uA reference current sunk by the macro, present before en rises |
+| ready | out | High 54, 56, 64 or 90 clock cycles after en rises, by response |
+| vdd, vss | supply | 1.2 V nominal, 1.14 to 1.26 V |
+
 ## Results
 
 The op-amp is drawn and extracted, and every filter and macro bench
@@ -182,7 +197,7 @@ is signed off. A run that ends SIGNOFF OPEN has every failing item on
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf schematics: cf_opamp, cf_rcnet, cf_c1bank, cf_c2bank, cf_order |
+| xschem/ | Leaf schematics: cf_opamp, cf_rcnet, cf_c1bank, cf_c2bank, cf_order. cf_rcnet and cf_order are typed out by the scripts beside them (xschem/cf_rcnet.py, xschem/cf_order.py, with scripts/xschem_text.py), which are edited in their place |
 | layout/ | Magic scripts of the op-amp: the core and top (cf_opamp.tcl), the bias and CMFB cell (cf_opamp_bias.tcl) |
 | spice/ | cf_filter and cruisefilter, the levels above the leaves |
 | rtl/, syn/, flow/ | cf_seq, its synthesis to kit cells, and its stock-flow configuration |
