@@ -366,9 +366,10 @@ Macro wake-up in each response at tt and slow
 ``make wake-modes`` runs the wake bench on the macro (extracted op-amp,
 routed cf_seq) in each new response at tt and slow, which CI leaves to the
 settle bench on cf_filter. The six runs shared the machine with a CI run,
-niced, and took 38 to 48 minutes each. The target exits with an error: each
-run also judges the 1.5 us rows on a 1 MHz run, which it misses by design,
-and one run did not finish.
+niced, and took 38 to 48 minutes each. The recorded run exited with an error:
+each 1 MHz run was also judged against the 1.5 us rows of the 2 MHz
+responses, which it misses by design (the 1 MHz rows have since moved to a
+bench of their own, wake_bw), and one run did not finish.
 
 .. list-table::
    :header-rows: 1

@@ -16,6 +16,6 @@ hd3-swing:
 # the macro's wake-up in each new response at tt and slow
 wake-modes:
 	JOBS=6 CONFIG=$(CONFIG) scripts/sim.sh \
-	  "wake --at bw=0 --at order=1" "wake --at bw=1 --at order=0" "wake --at bw=1 --at order=1" \
-	  "wake --corner slow --at bw=0 --at order=1" "wake --corner slow --at bw=1 --at order=0" \
-	  "wake --corner slow --at bw=1 --at order=1"
+	  "wake --at bw=0 --at order=1" "wake_bw --at bw=1 --at order=0" "wake_bw --at bw=1 --at order=1" \
+	  "wake --corner slow --at bw=0 --at order=1" "wake_bw --corner slow --at bw=1 --at order=0" \
+	  "wake_bw --corner slow --at bw=1 --at order=1"

@@ -8,14 +8,14 @@ jobs=${JOBS:-5}
 out=build/sim
 
 # default runs, one a line
-# The wake bench has rows in every response, which --corner tt would all run,
-# so each wake run names its response.
+# The wake benches have rows in more than one response, which --corner tt
+# would all run, so each wake run names its response.
 runs=(
   "function"
   "wake --at bw=0 --at order=0"
   "active"
   "function --at bw=1 --at order=1"
-  "wake --at bw=1 --at order=1"
+  "wake_bw --at bw=1 --at order=1"
 )
 [ $# -gt 0 ] && runs=("$@")
 
