@@ -148,7 +148,15 @@ wake bench at three corners and in each new response at fast.
 response and the function and wake benches in the 1 MHz third-order
 response, five runs side by side. It prints a line as each run starts and
 its figures as it ends, and keeps the tools' output in build/sim/.
-{MAKE_SIM_TIME}
+On this machine (8 cores) `make sim` took 35 minutes, with the plot runs
+sharing the machine for its first 17 minutes. The function run in the 1 MHz
+third-order response is the long pole (35 minutes, gain -0.004 dB), since it
+reads a whole period of its 200 kHz tone after a 2.24 us wake-up. In the
+default response the function run took 21 minutes (gain -0.014 dB), the
+wake run 14 (1.341 us, 0.018%) and the active run 8 (0.816 mA). The 1 MHz
+third-order wake run gave 2.241 us and 0.099%, but was judged against the
+1.5 us rows as well, which it misses by design, so that run has since moved
+to its own bench (wake_bw) and make sim was not rerun after the change.
 
 Each configuration also plants its faults in a copy of the project and
 checks that a row catches each one:
