@@ -1,7 +1,7 @@
 * Enable to ready, and the output error when ready rises
 * The error is the larger of the differential and common-mode errors, each
-* as a share of its own final value, which the deck sets before the run in
-* wake_vd_final and wake_vc_final.
+* as a share of its own final value, which the deck sets in wake_vd_final and
+* wake_vc_final before it includes this file.
 .control
 let wake_half = v(vdd)[0]/2
 meas tran wake_ten when v(en)=$&wake_half rise=1
