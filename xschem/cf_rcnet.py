@@ -102,14 +102,18 @@ it short. R1, R3 and C1 absorb its
 1% load on the input.''')
 s.rppd(1200,540,'RCN','inn','cmref','196.645u','0.5u')
 s.text(1220,590,'CM sense, as RCP')
-s.cap(1600,540,'C1WA','w1p','w1n','13.22')
-s.cap(1800,540,'C1WB','w1n','w1p','13.22')
+s.cap(1600,540,'C1WA','w1p','w1n','12.03')
+s.cap(1800,540,'C1WB','w1n','w1p','12.03')
 s.text(1600,590,'''C1's 1 MHz addition, two halves of
-0.26 pF flipped, 5.8% of the nominal
+0.22 pF flipped, 4.8% of the nominal
 C1. The op-amp lifts Q less at 1 MHz,
 so bw adds C1 to keep Q at 0.707 in
-both bandwidths. Not trimmed, since its
-share moves Q by only 0.6% over the codes.''')
+both bandwidths. It is smaller than the
+5.8% that the op-amp alone asks for,
+because CS lowers the loop bandwidth
+and lifts Q by 0.5%. Not trimmed, since
+its share moves Q by only 0.5% over
+the codes.''')
 s.nmos(2000,540,'MW1P','ap','wide','w1p','2u','0.25u')
 s.nmos(2200,540,'MW1N','an','wide','w1n','2u','0.25u')
 s.text(2000,590,'''1.5 kohm, the zero near
@@ -136,6 +140,37 @@ for k,(n,c) in enumerate(loads):
     s.lines.append('C {devices/capa.sym} %d 1180 0 0 {name=CW%d m=1 value=%df}'%(x,k+1,c))
     s.lab(x,1150,n); s.lab(x,1210,'vss')
 s.text(0,1240,'Summing nodes kept short, A and output runs are longer')
+
+s.head(0,1340,'Summing-node capacitor for the 1 MHz modes')
+s.cap(0,1460,'CSA','wsp','wsn','20.00')
+s.cap(200,1460,'CSB','wsn','wsp','20.00')
+s.text(0,1510,'''Two halves of 0.60 pF flipped, 1.2 pF
+between the summing nodes, so 2.4 pF per
+side for the differential loop. With R3
+doubled the loop crossed near 34 MHz with
+little lead from R3. CS lowers the feedback
+factor from 0.47 to 0.39 and the crossover
+to about 28 MHz at tt, which puts pm_dm of
+the 1 MHz modes above the default's at
+every corner. It sits at a virtual ground,
+so the ideal response is unchanged.''')
+s.nmos(600,1460,'MSP','sump','wide','wsp','2u','0.25u')
+s.nmos(800,1460,'MSN','sumn','wide','wsn','2u','0.25u')
+s.text(600,1510,'''1.2 kohm at tt, 1.9 kohm
+at ss -20 C 1.14 V. Narrow
+on purpose, because its zero
+with CS (near 55 MHz at tt)
+gives the loop about 3 degrees
+of lead at the crossover. A
+wide switch puts the zero far
+above it and loses that.''')
+s.nmos(1000,1460,'MKSP','wsp','full','cmref','0.3u','0.13u')
+s.nmos(1200,1460,'MKSN','wsn','full','cmref','0.3u','0.13u')
+s.text(1000,1510,'''Minimum size. Holds the
+plates at cmref in the 2 MHz
+modes, so the summing nodes
+see only the off switches'
+junctions''')
 s.write(str(here / 'cf_rcnet.sch'))
 
 sym(str(here / "cf_rcnet.sym"),

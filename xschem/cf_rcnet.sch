@@ -198,18 +198,22 @@ C {sg13g2_pr/rppd.sym} 1200 540 0 0 {name=RCN w=0.5u l=196.645u model=rppd body=
 C {devices/lab_pin.sym} 1200 510 0 0 {name=l75 lab=inn}
 C {devices/lab_pin.sym} 1200 570 0 0 {name=l76 lab=cmref}
 T {CM sense, as RCP} 1220 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 540 0 0 {name=C1WA model=cap_cmim w=13.22e-6 l=13.22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 540 0 0 {name=C1WA model=cap_cmim w=12.03e-6 l=12.03e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 510 0 0 {name=l77 lab=w1p}
 C {devices/lab_pin.sym} 1600 570 0 0 {name=l78 lab=w1n}
-C {sg13g2_pr/cap_cmim.sym} 1800 540 0 0 {name=C1WB model=cap_cmim w=13.22e-6 l=13.22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 540 0 0 {name=C1WB model=cap_cmim w=12.03e-6 l=12.03e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 510 0 0 {name=l79 lab=w1n}
 C {devices/lab_pin.sym} 1800 570 0 0 {name=l80 lab=w1p}
 T {C1's 1 MHz addition, two halves of
-0.26 pF flipped, 5.8% of the nominal
+0.22 pF flipped, 4.8% of the nominal
 C1. The op-amp lifts Q less at 1 MHz,
 so bw adds C1 to keep Q at 0.707 in
-both bandwidths. Not trimmed, since its
-share moves Q by only 0.6% over the codes.} 1600 590 0 0 0.2 0.2 {}
+both bandwidths. It is smaller than the
+5.8% that the op-amp alone asks for,
+because CS lowers the loop bandwidth
+and lifts Q by 0.5%. Not trimmed, since
+its share moves Q by only 0.5% over
+the codes.} 1600 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 540 0 0 {name=MW1P l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1980 540 0 0 {name=l81 lab=wide}
 C {devices/lab_pin.sym} 2020 510 0 1 {name=l82 lab=ap}
@@ -304,3 +308,54 @@ C {devices/capa.sym} 1440 1180 0 0 {name=CW13 m=1 value=2f}
 C {devices/lab_pin.sym} 1440 1150 0 0 {name=l137 lab=mn2}
 C {devices/lab_pin.sym} 1440 1210 0 0 {name=l138 lab=vss}
 T {Summing nodes kept short, A and output runs are longer} 0 1240 0 0 0.2 0.2 {}
+
+T {Summing-node capacitor for the 1 MHz modes} 0 1340 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1460 0 0 {name=CSA model=cap_cmim w=20.00e-6 l=20.00e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l139 lab=wsp}
+C {devices/lab_pin.sym} 0 1490 0 0 {name=l140 lab=wsn}
+C {sg13g2_pr/cap_cmim.sym} 200 1460 0 0 {name=CSB model=cap_cmim w=20.00e-6 l=20.00e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1430 0 0 {name=l141 lab=wsn}
+C {devices/lab_pin.sym} 200 1490 0 0 {name=l142 lab=wsp}
+T {Two halves of 0.60 pF flipped, 1.2 pF
+between the summing nodes, so 2.4 pF per
+side for the differential loop. With R3
+doubled the loop crossed near 34 MHz with
+little lead from R3. CS lowers the feedback
+factor from 0.47 to 0.39 and the crossover
+to about 28 MHz at tt, which puts pm_dm of
+the 1 MHz modes above the default's at
+every corner. It sits at a virtual ground,
+so the ideal response is unchanged.} 0 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1460 0 0 {name=MSP l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 580 1460 0 0 {name=l143 lab=wide}
+C {devices/lab_pin.sym} 620 1430 0 1 {name=l144 lab=sump}
+C {devices/lab_pin.sym} 620 1460 0 1 {name=l145 lab=vss}
+C {devices/lab_pin.sym} 620 1490 0 1 {name=l146 lab=wsp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1460 0 0 {name=MSN l=0.25u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 780 1460 0 0 {name=l147 lab=wide}
+C {devices/lab_pin.sym} 820 1430 0 1 {name=l148 lab=sumn}
+C {devices/lab_pin.sym} 820 1460 0 1 {name=l149 lab=vss}
+C {devices/lab_pin.sym} 820 1490 0 1 {name=l150 lab=wsn}
+T {1.2 kohm at tt, 1.9 kohm
+at ss -20 C 1.14 V. Narrow
+on purpose, because its zero
+with CS (near 55 MHz at tt)
+gives the loop about 3 degrees
+of lead at the crossover. A
+wide switch puts the zero far
+above it and loses that.} 600 1510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1460 0 0 {name=MKSP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 980 1460 0 0 {name=l151 lab=full}
+C {devices/lab_pin.sym} 1020 1430 0 1 {name=l152 lab=wsp}
+C {devices/lab_pin.sym} 1020 1460 0 1 {name=l153 lab=vss}
+C {devices/lab_pin.sym} 1020 1490 0 1 {name=l154 lab=cmref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1460 0 0 {name=MKSN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1180 1460 0 0 {name=l155 lab=full}
+C {devices/lab_pin.sym} 1220 1430 0 1 {name=l156 lab=wsn}
+C {devices/lab_pin.sym} 1220 1460 0 1 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 1220 1490 0 1 {name=l158 lab=cmref}
+T {Minimum size. Holds the
+plates at cmref in the 2 MHz
+modes, so the summing nodes
+see only the off switches'
+junctions} 1000 1510 0 0 0.2 0.2 {}
