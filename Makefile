@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlists sim test check signoff sleep-branches noise-split plots crossings mode-change clean
 
-all: netlists syn flow layout extract
+all: netlists syn flow layout extract cosim
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,7 @@ include mk/flow.mk
 include mk/logic.mk
 include mk/model.mk
 include mk/modes.mk
+include mk/cosim.mk
 
 # whole macro at the typical corner, benches side by side, logs in build/sim
 # (the script runs make all itself, with its output in build/sim/build.log)
@@ -38,9 +39,20 @@ test: all test-seq flow-test logic-test model-test
 	python3 tests/counts_test.py
 	python3 tests/merge_fingers_test.py
 
+# The views run holds cf_seq as transistor cells for 14 minutes on one core,
+# so it starts first on a core of its own, and the other configurations share
+# the rest.
 CONFIGS := signoff/cf_opamp.toml $(CONFIG)
+CORES := $(shell nproc)
+MAIN_CORES := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
 signoff: all
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build
+	signoff run signoff/cf_views.toml -j 1 > build/cf_views.signoff.log 2>&1 & views=$$!; \
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config -j $(MAIN_CORES) || status=1; done; \
+	wait $$views || status=1; \
+	cat build/cf_views.signoff.log; \
+	exit $$status
 
 # The build runs first and alone, since the stock flow must not share a make
 # job server. signoff then starts its long macro runs while the tests run
@@ -82,6 +94,9 @@ crossings: all
 	scripts/crossing.sh wake $(CROSS_COLD) $(CROSS_HOT)
 	scripts/crossing.sh noise $(CROSS_COLD) $(CROSS_HOT) $(CROSS_FAST_WCS)
 	scripts/crossing.sh opamp_ac $(CROSS_COLD) $(CROSS_HOT) $(CROSS_FAST_WCS) $(CROSS_SLOW_HOT)
+	for run in tt tt_bw_0_order_1 tt_bw_1_order_0 tt_bw_1_order_1; do \
+	  RUN=$$run scripts/crossing.sh stability $(CROSS_COLD) $(CROSS_HOT) $(CROSS_FAST_WCS) $(CROSS_SLOW_HOT) || exit 1; \
+	done
 	signoff sim $(CONFIG) stability --corner fast --samples 8
 
 # second wake after a short sleep at slow, sleep current after a wake at fast

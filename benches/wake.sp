@@ -1,6 +1,6 @@
 cruisefilter wake-up from enable to ready
 .param code=3 bw=0 order=0 vin_dc=0.3 vin_peak=0 fin=200k ten=100n
-.include benches/inc/macro.inc
+.include benches/inc/macro_cosim.inc
 .include benches/inc/counts.inc
 * Gear integration, because with the extracted op-amp the trapezoidal run
 * stopped at slow with 'timestep too small' at the reference input.
