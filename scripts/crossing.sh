@@ -1,11 +1,15 @@
 #!/usr/bin/env bash
 # A bench or a deck at crossings of the corners: crossing.sh BENCH|DECK.sp MOS:PASSIVES:VDD:TEMP ...
+# RUN names the bench's run at tt to start from (tt_bw_1_order_0 for the 1 MHz
+# second-order response), tt by default.
 set -euo pipefail
 bench=$1
 shift
 config=${CONFIG:-signoff/cruisefilter.toml}
 name=$(basename "$config" .toml)
 jobs=${JOBS:-3}
+run=${RUN:-tt}
+suffix=${run#tt}
 
 # A deck outside the configuration borrows the header and cells of the idle
 # bench, which holds the whole macro, and is appended to them.
@@ -18,7 +22,7 @@ if [[ $bench == *.sp ]]; then
 else
   template=$bench
 fi
-source=build/signoff/$name.sim.$template/spec/$template/tt
+source=build/signoff/$name.sim.$template/spec/$template/$run
 
 # the tt deck and cells, as signoff writes them
 signoff sim "$config" "$template" --corner tt > /dev/null
@@ -34,7 +38,7 @@ fi
 run_one() {
   local mos passives vdd temp out
   IFS=: read -r mos passives vdd temp <<< "$1"
-  out=build/crossings/$bench/${mos}_${passives}_${vdd}V_${temp}C
+  out=build/crossings/$bench/${mos}_${passives}_${vdd}V_${temp}C$suffix
   rm -rf "$out"
   mkdir -p "$out"
   cp "$source"/cells.spice "$out"/
@@ -54,7 +58,7 @@ run_one() {
     echo "$bench $1: run.log reports an error or a failed measure" >&2
     return 1
   fi
-  echo "$bench $1: $(grep -E '^[a-z0-9_]+ = ' "$out/run.log" | grep -Ev '^(in|on)oise_total' | tr '\n' ' ')"
+  echo "$bench$suffix $1: $(grep -E '^[a-z0-9_]+ = ' "$out/run.log" | grep -Ev '^(in|on)oise_total' | tr '\n' ' ')"
 }
 
 status=0

@@ -4,18 +4,22 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 config=${CONFIG:-signoff/cruisefilter.toml}
-jobs=${JOBS:-5}
+jobs=${JOBS:-$(nproc)}
 out=build/sim
 
 # default runs, one a line
-# The wake benches have rows in more than one response, which --corner tt
+# Each macro bench here co-simulates cf_seq's RTL, so a run takes a minute or
+# two. The wake benches have rows in more than one response, which --corner tt
 # would all run, so each wake run names its response.
 runs=(
-  "function"
   "wake --at bw=0 --at order=0"
-  "active"
-  "function --at bw=1 --at order=1"
+  "wake --at bw=0 --at order=1"
+  "wake_bw --at bw=1 --at order=0"
   "wake_bw --at bw=1 --at order=1"
+  "function --at bw=0 --at order=0"
+  "function --at bw=0 --at order=1"
+  "function --at bw=1 --at order=0"
+  "function --at bw=1 --at order=1"
 )
 [ $# -gt 0 ] && runs=("$@")
 
@@ -38,6 +42,8 @@ if ! make all > "$out/build.log" 2>&1; then
   echo "build: failed, see $out/build.log" >&2
   exit 1
 fi
+
+[ $# -gt 0 ] || echo "sim: the macro at tt with cf_seq's RTL co-simulated (Verilator through d_cosim), not its transistor cells"
 
 run_one() {
   local label=$1 bench=$2 start=$SECONDS status verdict figures
@@ -71,4 +77,4 @@ for _ in $(seq "$running"); do
 done
 
 [ $failed -eq 0 ] || { echo "sim: a run failed" >&2; exit 1; }
-echo "sim: every run passed"
+echo "sim: every run passed, cf_seq co-simulated as RTL"
