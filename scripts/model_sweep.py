@@ -132,6 +132,8 @@ def trim_run(template, netlist, out, process, mode):
     try:
         folder = out / process / mode_name(mode) / "trim"
         prepare(folder, corner_header(template, mos, passives, TRIM_VDD, TRIM_TEMP), netlist)
+        with open(folder / ".spiceinit", "a") as init:
+            init.write("set trim_every_code\n")
         figures = bench.run_deck(folder, "cutoff", bench.CUTOFF_FIGURES, mode_dict(mode))
         code = bench.trim_code(figures)
         log = (folder / "cutoff.log").read_text(errors="replace")
