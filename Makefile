@@ -40,16 +40,18 @@ test: all test-seq flow-test logic-test model-test
 	python3 tests/merge_fingers_test.py
 
 # The views run holds cf_seq as transistor cells for 14 minutes on one core,
-# so it starts first on a core of its own, and the other configurations share
-# the rest.
-CONFIGS := signoff/cf_opamp.toml $(CONFIG)
+# so it starts first on a core of its own. The op-amp's short configuration
+# runs beside it, and the macro's configuration takes the other cores.
 CORES := $(shell nproc)
 MAIN_CORES := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
 signoff: all
 	mkdir -p build
 	signoff run signoff/cf_views.toml -j 1 > build/cf_views.signoff.log 2>&1 & views=$$!; \
+	signoff run signoff/cf_opamp.toml -j 1 > build/cf_opamp.signoff.log 2>&1 & opamp=$$!; \
 	status=0; \
-	for config in $(CONFIGS); do signoff run $$config -j $(MAIN_CORES) || status=1; done; \
+	signoff run $(CONFIG) -j $(MAIN_CORES) || status=1; \
+	wait $$opamp || status=1; \
+	cat build/cf_opamp.signoff.log; \
 	wait $$views || status=1; \
 	cat build/cf_views.signoff.log; \
 	exit $$status
