@@ -78,7 +78,7 @@ plots: all
 	signoff sim $(CONFIG) response --corner tt
 	signoff sim $(CONFIG) shape --corner tt --samples 0
 	signoff sim $(CONFIG) shape3 --corner tt
-	signoff sim $(CONFIG) wake --corner tt --at bw=0 --at order=0
+	signoff sim $(CONFIG) wake --corner tt
 	signoff sim $(CONFIG) noise_density --corner tt
 	python3 scripts/plots.py doc
 

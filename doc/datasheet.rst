@@ -15,12 +15,14 @@ main figure is the integrated output noise over the channel.
 Every figure here names the bench of ``signoff/cruisefilter.toml`` that made
 it and its view: the extracted op-amp or its schematic, the real-number
 model, or cf_seq as RTL, synthesised or routed netlist. The network, the
-trim banks and the order capacitors are schematic in every run, and the
-macro benches simulate the routed cf_seq. The runs
+trim banks and the order capacitors are schematic in every run. The wake and
+function benches co-simulate cf_seq's RTL, and the idle and active benches
+simulate its routed netlist as transistors. The runs
 are ``signoff sim signoff/cruisefilter.toml BENCH --corner CORNER`` of each
 bench on the commit that carries this page, the same decks that ``signoff
-run`` judges in CI. The corners are tt (1.2 V, 27 C), slow (ss, rppd and cap_cmim wcs,
-1.14 V, -20 C) and fast (ff, bcs, 1.26 V, 85 C).
+run`` judges in CI. The corners are tt (1.2 V, 27 C), slow (ss, rppd and
+cap_cmim wcs, 1.14 V, -20 C), fast (ff, bcs, 1.26 V, 85 C), and two crossings,
+ss_bcs_hot (ss, bcs, 1.14 V, 85 C) and ff_wcs_hot (ff, wcs, 1.26 V, 85 C).
 
 Ports
 -----
@@ -149,9 +151,13 @@ values per side (a floating capacitor between the halves counts twice):
      - always
      - 18.26 pF
    * - C1's 1 MHz addition
-     - 0.53 pF floating in cf_rcnet, not trimmed
+     - 0.43 pF floating in cf_rcnet, not trimmed
      - bw high
-     - 1.06 pF
+     - 0.87 pF
+   * - Summing-node capacitor CS
+     - 1.2 pF floating between the summing nodes in cf_rcnet, not trimmed
+     - bw high
+     - 2.4 pF
    * - C1's third-order addition
      - 3.17 pF floating and 0.258 pF floating units in cf_order
      - order high
@@ -169,7 +175,7 @@ values per side (a floating capacitor between the halves counts twice):
      - order high
      - 33.5 pF
 
-A switched part of C1 or C3 has a switch at each plate, and its unused
+A switched part of C1, C3 or CS has a switch at each plate, and its unused
 plates are held at cmref (the input common mode), so that the open switches
 see no drain-source voltage. The parts of C2 are switched at the summing
 node, and an unused one is shorted to its output.
@@ -205,8 +211,28 @@ bw doubles every resistor and keeps the capacitors, the trim and the op-amp,
 so the loop's feedback at high frequency, the load and the trim code stay
 those of the 2 MHz mode. The op-amp lifts Q less at 1 MHz, though: with the
 2 MHz predistortion the 1 MHz mode came out at Q = 0.704 against 0.724 at
-2 MHz (design failures). bw therefore adds 5.8% to C1, which puts the fitted
+2 MHz (design failures). bw therefore adds 4.8% to C1, which puts the fitted
 Q of both bandwidths within 1% of 0.707 at every corner.
+
+bw also switches 1.2 pF between the summing nodes (CSA and CSB in cf_rcnet),
+for the differential loop's margin. With R3 doubled, the feedback network
+loads the summing node less and gives the loop less phase lead, so the loop
+crossed higher (33.9 against 32.2 MHz at tt) and pm_dm of the 1 MHz
+second-order response fell to 52.0 degrees at fast and 50.2 degrees at ss
+devices, bcs passives, 1.14 V and 85 C. CS adds 2.4 pF per side at the
+summing node, which lowers the loop's feedback factor from 0.47 to 0.39 and
+its crossover to 27.9 MHz at tt. It sits at a virtual ground, so the ideal
+response does not change. Each plate reaches its summing node through a
+2/0.25 um switch, whose on-resistance (1.2 kohm at tt) puts a zero near
+55 MHz and adds about 3 degrees of lead at the crossover. A 10 um switch
+gave 3.6 degrees less at ss devices and bcs passives. In the 2 MHz modes the
+plates are held at cmref, and the default response's figures move by less
+than 0.01%. The lower loop bandwidth lifts Q by 0.5%, which the smaller C1
+addition above takes back. We chose this over more Miller capacitance or a
+lower first-stage current in the 1 MHz modes, because either would need a
+switch and a bias change inside the drawn op-amp, and with them a new layout
+and extraction, while the network is still a schematic leaf. CS costs about
+800 um2 of MIM and no current.
 
 order makes the section 1/((1 + s/wc)(1 + s/wc + (s/wc)^2)). C3 at M with the
 input part of R1 gives the real pole, and the biquad's Q rises to 1 with C1
@@ -231,15 +257,18 @@ Trim procedure
 The trim scales C1 and C2 together as C(code) = C(nominal) (0.80 + 0.065 code),
 and the switched parts of the modes with them, so Q holds and only w0 moves.
 The procedure runs the filter at 27 C and 1.2 V at the part's process, in the
-response that will be used, measures the -3 dB frequency at each of the
-eight codes, and keeps the code whose cutoff is nearest 2.0 MHz (1.0 MHz with
-bw high). The code is then held over supply and temperature. Every bench
-whose figure depends on the capacitors runs this search first
+response that will be used, and keeps the code whose -3 dB frequency is
+nearest 2.0 MHz (1.0 MHz with bw high). The code is then held over supply
+and temperature. The cutoff falls as the code rises, so the search bisects:
+three measurements find the first code whose cutoff is at or below the
+target, and the code below it is measured too if it was not on the way,
+which takes four or five measurements in all. Every bench whose figure
+depends on the capacitors runs this search first
 (``benches/inc/trim_search.inc``).
 
 As an example, take a slow part (ss devices, wcs rppd and cap_cmim) in the
 default response. At 27 C and 1.2 V the search reads these cutoffs (cutoff
-bench at slow, extracted op-amp):
+bench at slow, extracted op-amp, in the order measured):
 
 .. list-table::
    :header-rows: 1
@@ -247,28 +276,25 @@ bench at slow, extracted op-amp):
    * - Code
      - Cutoff (MHz)
      - Error from 2.0 MHz
-   * - 0
-     - 2.049
-     - +2.5%
-   * - 1
-     - 1.892
-     - -5.4%
+   * - 4
+     - 1.539
+     - -23.1%
    * - 2
      - 1.757
      - -12.1%
-   * - 3
-     - 1.641
-     - -18.0%
-   * - 7
-     - 1.297
-     - -35.1%
+   * - 1
+     - 1.892
+     - -5.4%
+   * - 0
+     - 2.049
+     - +2.5%
 
 Code 0 is nearest, so it is kept. The part then runs at 1.14 V, and its
 cutoff moves to 2.062 MHz at -20 C and 2.026 MHz at 85 C, inside the
 1.84 to 2.16 MHz window. Note that the slow part uses the end of the bank,
 and a fast part (code 7) the other end, so the trim has no spare step. In
-the 1 MHz third-order response the same slow part reads 1.050 MHz at code 0
-and 0.969 MHz at code 1, and keeps code 1.
+the 1 MHz third-order response the same slow part reads 1.060 MHz at code 0
+and 0.978 MHz at code 1, and keeps code 1.
 
 Op-amp
 ------
@@ -348,46 +374,139 @@ Results
 -------
 
 The op-amp in these figures is the extracted layout (capacitance only, its
-fingers merged into the schematic's devices by ``make extract``), cf_seq is
-the routed netlist, and the network, the trim banks and the order capacitors
-are schematic. Each figure comes from ``signoff run
-signoff/cruisefilter.toml`` on this commit, the run that CI makes, with each
-bench at each corner after its own trim search at 27 C and 1.2 V. The model
-row compares the real-number model with the transistor filter at the same
-corner. The default response (bw and order low) holds every row of the
-specification:
-
-=============================================  ==============  ====================  ====================  ====================
-Figure (bench)                                 Limit           tt                    slow                  fast
-=============================================  ==============  ====================  ====================  ====================
-Output noise, 1 kHz to 2 MHz (noise)           <= 120 uVrms    61.3                  58.6                  64.2
-Cutoff at -20, 27, 85 C (cutoff), MHz          1.84 to 2.16    2.009, 1.995, 1.972   2.062, 2.048, 2.026   1.968, 1.954, 1.932
-Trim code                                                      3                     0                     7
-Fitted Q (shape)                               0.707 +- 2%     0.707                 0.710                 0.705
-HD3, 200 kHz, 0.6 Vpp out (hd3), dBc           <= -60          -102.3                -108.0                -96.3
-Differential phase margin (stability), deg     >= 50           64.1                  68.7                  57.3
-Common-mode phase margin (stability), deg      >= 50           66.7                  67.7                  65.3
-Start-up from either rail (startup), us        <= 1            0.131                 0.215                 0.131
-Enable to ready (wake), us                     <= 1.5          1.341                 1.342                 1.341
-Output error at ready (wake), %                <= 1            0.018                 0.036                 0.010
-Gain at 400 kHz after wake-up (function), dB   +-0.5           -0.014                0.064                 -0.106
-Power-down current (idle), uA                  <= 1 at fast                                                0.749
-Active current (active), mA                    <= 1.2 at tt    0.816
-Op-amp DC gain (model), dB                                     65.5                  66.7                  63.0
-Op-amp GBW with the network (model), MHz                       80.0                  90.7                  65.1
-Model cutoff against transistors (model), %    <= 3            0.24                  0.04                  0.50
-=============================================  ==============  ====================  ====================  ====================
-
-The three other responses have rows of the project's own, with the same
-benches in that mode. Each cell gives tt / slow / fast. The wake row runs on
-the macro at fast alone, where the trimmed filter settles last, and the
-settle bench judges cf_filter at tt and slow with en and cmrst driven at the
-counted times.
+fingers merged into the schematic's devices by ``make extract``), and the
+network, the trim banks and the order capacitors are schematic. The wake
+and function benches co-simulate cf_seq's RTL, and the idle and active
+benches simulate its routed netlist as kit transistor cells. Each figure
+comes from ``signoff run signoff/cruisefilter.toml`` on this commit, the run
+that CI makes, with each bench at each corner after its own trim search at
+27 C and 1.2 V. Beside the locked corners the configuration has two
+crossings of the specification's ranges: ss_bcs_hot (ss devices, bcs rppd
+and cap_cmim, 1.14 V, 85 C) and ff_wcs_hot (ff devices, wcs rppd and
+cap_cmim, 1.26 V, 85 C). The model row compares the real-number model with
+the transistor filter at the same corner. The default response (bw and
+order low) holds every row of the specification:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row (bench), tt / slow / fast
+   * - Figure (bench)
+     - Limit
+     - tt
+     - slow
+     - fast
+     - ss_bcs_hot
+     - ff_wcs_hot
+   * - Output noise, 1 kHz to 2 MHz (noise), uVrms
+     - <= 120
+     - 61.3
+     - 58.6
+     - 64.2
+     - 64.5
+     - 71.1
+   * - Cutoff at -20, 27, 85 C (cutoff), MHz
+     - 1.84 to 2.16
+     - 2.009, 1.995, 1.972
+     - 2.062, 2.048, 2.026
+     - 1.968, 1.954, 1.932
+     - 1.963, 1.950, 1.928
+     - 2.066, 2.051, 2.028
+   * - Trim code
+     -  
+     - 3
+     - 0
+     - 7
+     - 7
+     - 0
+   * - Fitted Q (shape)
+     - 0.707 +- 2%
+     - 0.707
+     - 0.710
+     - 0.705
+     - 0.705
+     - 0.716
+   * - HD3, 200 kHz, 0.6 Vpp out (hd3), dBc
+     - <= -60
+     - -102.3
+     - -108.0
+     - -96.3
+     - -97.8
+     - -95.4
+   * - Differential phase margin (stability), deg
+     - >= 50
+     - 64.1
+     - 68.7
+     - 57.3
+     - 55.9
+     - 70.2
+   * - Common-mode phase margin (stability), deg
+     - >= 50
+     - 66.7
+     - 67.7
+     - 65.3
+     - 64.6
+     - 68.9
+   * - Start-up from either rail (startup), us
+     - <= 1
+     - 0.131
+     - 0.215
+     - 0.131
+     - 0.138
+     - 0.243
+   * - Enable to ready (wake), us
+     - <= 1.5
+     - 1.341
+     - 1.341
+     - 1.341
+     - 1.341
+     - 1.341
+   * - Output error at ready (wake), %
+     - <= 1
+     - 0.018
+     - 0.036
+     - 0.010
+     - 0.009
+     - 0.038
+   * - Gain at 400 kHz after wake-up (function), dB
+     - +-0.5
+     - -0.014
+     - 0.064
+     - -0.106
+     - -0.101
+     - 0.077
+   * - Power-down current (idle), uA
+     - <= 1 at fast
+     - 0.025
+     - 0.004
+     - 0.780
+     - 0.025
+     - 0.780
+   * - Active current (active), mA
+     - <= 1.2 at tt
+     - 0.816
+     -  
+     -  
+     -  
+     -  
+   * - Model cutoff against transistors (model), %
+     - <= 3
+     - 0.24
+     - 0.04
+     - 0.50
+     - 0.66
+     - 0.37
+
+The power-down row is the specification's at fast. The other corners'
+figures come from the same bench through a stretch row that gates nothing.
+
+The three other responses have rows of the project's own, with the same
+benches in that mode. Each cell gives tt / slow / fast / ss_bcs_hot /
+ff_wcs_hot. Every response wakes on the macro at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
      - Limit
      - 2 MHz, 2nd order
      - 2 MHz, 3rd order
@@ -395,76 +514,82 @@ counted times.
      - 1 MHz, 3rd order
    * - Output noise, 1 kHz to the cutoff (noise), uVrms
      - at most 120
-     - 61.3 / 58.6 / 64.2
-     - 96.9 / 93.4 / 102.9
-     - 59.8 / 57.5 / 62.2
-     - 93.7 / 91.1 / 98.6
-   * - Cutoff at -20, 27, 85 C (cutoff), MHz
+     - 61.3 / 58.6 / 64.2 / 64.5 / 71.1
+     - 96.9 / 93.4 / 102.9 / 103.4 / 114.5
+     - 60.2 / 58.0 / 62.6 / 62.8 / 70.0
+     - 94.7 / 92.3 / 99.5 / 99.9 / 112.4
+   * - Cutoff at 27 C (cutoff), MHz
      - nominal within 8%
-     - 2.009, 1.995, 1.972 / 2.062, 2.048, 2.026 / 1.968, 1.954, 1.932
-     - 2.034, 2.019, 1.996 / 1.934, 1.920, 1.897 / 1.980, 1.966, 1.943
-     - 1.004, 0.997, 0.985 / 1.032, 1.024, 1.013 / 0.983, 0.976, 0.964
-     - 1.024, 1.017, 1.006 / 0.975, 0.968, 0.957 / 0.999, 0.991, 0.980
+     - 1.995 / 2.048 / 1.954 / 1.950 / 2.051
+     - 2.019 / 1.920 / 1.966 / 1.954 / 1.931
+     - 1.001 / 1.030 / 0.978 / 0.978 / 1.031
+     - 1.024 / 0.977 / 0.997 / 0.994 / 0.979
+   * - Cutoff over -20 to 85 C at every corner (cutoff), MHz
+     - nominal within 8%
+     - 1.928 to 2.066
+     - 1.897 to 2.034
+     - 0.967 to 1.038
+     - 0.966 to 1.031
    * - Fitted Q (shape)
      - 0.693 to 0.721
-     - 0.707 / 0.710 / 0.705
+     - 0.707 / 0.710 / 0.705 / 0.705 / 0.716
      -  
-     - 0.707 / 0.713 / 0.702
+     - 0.707 / 0.714 / 0.702 / 0.702 / 0.717
      -  
    * - Largest departure from the ideal, 0.1 fc to fc (shape3), dB
      - at most 0.5
      -  
-     - 0.16 / 0.15 / 0.12
+     - 0.16 / 0.15 / 0.12 / 0.12 / 0.26
      -  
-     - 0.06 / 0.07 / 0.01
+     - 0.08 / 0.10 / 0.03 / 0.03 / 0.16
    * - Attenuation at 10 fc (shape3), dB
      - at least 57
      -  
-     - 60.0 / 60.3 / 59.1
+     - 60.0 / 60.3 / 59.1 / 58.6 / 60.5
      -  
-     - 60.0 / 60.2 / 59.5
+     - 60.5 / 60.9 / 59.8 / 59.8 / 61.0
    * - HD3, fc/10, 0.6 Vpp out (hd3), dBc
      - at most -60
-     - -102.3 / -108.0 / -96.3
-     - -99.6 / -87.8 / -95.5
-     - -103.8 / -104.6 / -99.9
-     - -102.1 / -94.2 / -98.3
+     - -102.3 / -108.0 / -96.3 / -97.8 / -95.4
+     - -99.6 / -87.8 / -95.5 / -93.1 / -94.7
+     - -103.5 / -104.3 / -99.6 / -99.3 / -98.8
+     - -102.0 / -94.3 / -98.2 / -96.8 / -97.4
    * - Differential phase margin (stability), deg
      - at least 50
-     - 64.1 / 68.7 / 57.3
-     - 79.9 / 84.1 / 72.2
-     - 59.2 / 63.9 / 52.0
-     - 73.7 / 78.6 / 65.3
+     - 64.1 / 68.7 / 57.3 / 55.9 / 70.2
+     - 79.9 / 84.2 / 72.2 / 70.7 / 84.0
+     - 68.2 / 75.9 / 58.7 / 58.2 / 73.9
+     - 82.1 / 89.6 / 72.6 / 72.3 / 85.1
    * - Common-mode phase margin (stability), deg
      - at least 50
-     - 66.7 / 67.7 / 65.3
-     - 64.7 / 65.7 / 63.2
-     - 65.3 / 66.5 / 64.1
-     - 63.0 / 64.3 / 61.7
+     - 66.7 / 67.7 / 65.3 / 64.6 / 68.9
+     - 64.7 / 65.8 / 63.3 / 63.3 / 66.8
+     - 65.3 / 66.5 / 64.1 / 63.2 / 67.6
+     - 63.0 / 64.3 / 61.7 / 61.5 / 65.5
    * - Enable to ready on the macro (wake), us
      - 1.5 (2 MHz), 2.5 (1 MHz)
-     - 1.341 / 1.342 / 1.341
-     - - / - / 1.391
-     - - / - / 1.591
-     - - / - / 2.241
+     - 1.341 at every corner
+     - 1.391 at every corner
+     - 1.591 at every corner
+     - 2.241 at every corner
    * - Output error at ready on the macro (wake), %
      - at most 1
-     - 0.018 / 0.036 / 0.010
-     - - / - / 0.146
-     - - / - / 0.204
-     - - / - / 0.207
-   * - Error of cf_filter at the counted ready (settle), %
-     - at most 1
-     -  
-     - 0.196 / 0.120 / -
-     - 0.269 / 0.191 / -
-     - 0.027 / 0.111 / -
+     - 0.018 / 0.036 / 0.010 / 0.009 / 0.038
+     - 0.191 / 0.123 / 0.145 / 0.132 / 0.064
+     - 0.245 / 0.199 / 0.205 / 0.199 / 0.301
+     - 0.091 / 0.201 / 0.205 / 0.201 / 0.386
+   * - Gain after wake-up at fc/5 (function), dB
+     - within 0.5
+     - -0.014 / 0.064 / -0.106 / -0.101 / 0.077
+     - 0.009 / 0.085 / -0.085 / -0.079 / 0.108
+     - -0.018 / 0.030 / -0.073 / -0.073 / 0.039
+     - -0.002 / 0.042 / -0.058 / -0.057 / 0.055
    * - Model cutoff against transistors (model), %
      - at most 3
-     - 0.24 / 0.04 / 0.50
-     - 0.51 / 1.00 / 0.16
-     - 0.09 / 0.17 / 0.04
-     - 0.50 / 0.61 / 0.40
+     - 0.24 / 0.04 / 0.50 / 0.66 / 0.37
+     - 0.52 / 1.00 / 0.16 / 0.41 / 0.40
+     - 0.07 / 0.09 / 0.05 / 0.07 / 0.05
+     - 0.52 / 0.61 / 0.55 / 0.80 / 0.49
 
 The sequencer's rows hold at one corner, since no process corner bears on
 a logic simulator or on the flow's own slow and fast Liberty:
@@ -479,9 +604,34 @@ Worst slack at slow, 5% derate (flow), ns                       >= 0        0.31
 Worst slack at fast, 5% derate (flow), ns                       >= 0        0.13      routed (hold; setup 24.00)
 ==============================================================  ==========  ========  ==============================
 
+The macro benches co-simulate cf_seq's RTL, and ``signoff/cf_views.toml``
+checks that it wakes the filter as the routed netlist's transistor cells do.
+One wake at tt holds both views on the same drives, in the 2 MHz third-order
+response at code 6 (110, so a reversed code vector would read 3), with en
+rising half a clock period from the clk edges that the flops count:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (wake_views)
+     - Limit
+     - Value
+   * - Largest difference of the enable, cmrst and ready edges, ns
+     - at most 2
+     - 0.76 (co-simulated view early)
+   * - Output difference 4 cycles after cmrst falls, % of final
+     - at most 0.5
+     - 0.108
+   * - Output difference 8 cycles after cmrst falls, % of final
+     - at most 0.5
+     - 0.068
+   * - Output difference 16 cycles after cmrst falls, % of final
+     - at most 0.5
+     - 0.054
+
 Over 8 mismatch samples at tt the cutoff stays within 1.992 to 1.995 MHz and
-HD3 below -101.9 dBc. Asleep at fast the input source delivers 0.016 uA
-into the filter. Before the modes were added, the same benches with the
+HD3 below -101.9 dBc. Asleep at fast the input source delivers 0.013 uA
+into the filter (idle bench). Before the modes were added, the same benches with the
 schematic op-amp (``--schematic``) gave pm_dm of 65.1, 70.0 and 58.2 degrees
 against 63.9, 68.7 and 57.2 on the extracted one, so the layout costs about
 1 degree of margin.
@@ -517,50 +667,52 @@ input pair, X1 and X36 the NMOS loads).
      - 31.0
      - 54.1
      - 31.4
-     - 54.3
+     - 54.4
    * - R2
      - 17.9
      - 22.0
      - 17.9
-     - 21.9
+     - 22.0
    * - R1 (both parts)
      - 17.2
      - 24.2
      - 17.6
-     - 24.2
+     - 24.3
    * - Input pair
      - 14.2
      - 22.3
-     - 10.7
-     - 16.4
+     - 11.5
+     - 17.8
    * - NMOS loads
      - 7.9
      - 12.5
-     - 6.0
-     - 9.1
+     - 6.4
+     - 9.9
    * - Source resistors (bench)
      - 5.4
      - 5.5
      - 3.8
      - 3.9
-   * - String and order switches
+   * - Switches
      - below 1.3
      - below 2.3
-     - below 0.9
-     - below 1.4
+     - below 1.8
+     - below 3.0
    * - Total, both sides
      - 61.3
      - 96.9
-     - 59.8
-     - 93.7
+     - 60.2
+     - 94.7
 
 In the default response the resistors and the source give 56.7 uVrms and
 the op-amp 23.0 uVrms. In third order R3's share grows most, since its noise
 returns to the output through the smaller C2 (2.8 against 5.0 pF), and the
-op-amp's input pair follows with its noise gain of about 3. The switches in
-series with the strings stay below 2.3 uVrms. In the 1 MHz modes the
-resistors have twice the noise density over half the band, so their share
-holds, while the op-amp's falls with the band.
+op-amp's input pair follows with its noise gain of about 3. The switches
+stay below 3.0 uVrms, the largest being CS's plate switches in the 1 MHz
+third order. In the 1 MHz modes the resistors have twice the noise density
+over half the band, so their share holds, while the op-amp's falls with the
+band. CS raises the op-amp's noise gain near the cutoff, which costs about
+0.4 uVrms (the 1 MHz second order read 59.8 uVrms before it).
 
 The density below comes from the noise_density bench at tt on the extracted
 op-amp in the default response (``make plots``), with each contributor
@@ -704,7 +856,9 @@ bench powers the macro up from zero with en low, raises en 100 ns later with
 0.3 V of differential input, and reads the output error when ready rises
 against the final value of a twin filter that has been awake since the start
 (wake.png above, default response at tt). The run ends six cycles after the
-count.
+count. The wake bench co-simulates cf_seq's RTL (Verilator through
+ngspice's d_cosim) with its outputs driven through 2 kohm and 100 ps edges,
+so each response wakes on the macro at every corner in about a minute.
 
 Sequencer
 ---------
@@ -759,7 +913,11 @@ design with its parasitics):
 
 The worst slack at both corners is hold, on the one-flop hops of the
 synchroniser and the counter, where every flop takes the same gated edge.
-The macro benches simulate the routed netlist in SPICE.
+The idle and active benches and the transistor view of the views run
+simulate the routed netlist in SPICE. The other macro benches co-simulate
+the RTL, because the routed netlist raises ready two cycles early in
+Verilator (it races at the clock gate and the synchroniser with zero delays),
+while the RTL gives the transistor cells' counts.
 
 Power
 -----
@@ -767,8 +925,10 @@ Power
 The supply current is the current into vdd plus the reference current into
 iref. The active figure comes from the active bench (whole macro awake, from
 a transient) at tt, the power-down figure from the idle bench (en low, clk
-running at 40 MHz) at fast, each with the extracted op-amp and the routed
-cf_seq in the default response, from the run above.
+running at 40 MHz), each with the extracted op-amp and the routed cf_seq as
+transistor cells in the default response, from the run above. The idle
+bench starts from zero with the supply stepping up, holds the clock low for
+10 us while the leakage settles, and then averages ten clock cycles.
 
 .. list-table::
    :header-rows: 1
@@ -780,17 +940,21 @@ cf_seq in the default response, from the run above.
      - 0.816
      - 1.2
    * - Power-down, fast (uA)
-     - 0.749
+     - 0.780
      - 1
+   * - Power-down, tt / slow / ss_bcs_hot / ff_wcs_hot (uA)
+     - 0.025 / 0.004 / 0.025 / 0.780
+     - 
 
 Before the modes the power-down figure at fast was 0.577 uA. cf_seq grew from
 64 to 95 routed cells for the mode latches, the four counts and a wider
 counter, and its leakage makes up the rise, since the clock stops at its
 first gate and the new switches and their thick-oxide drivers hold static
-levels. The op-amp's own share was 0.11 uA (``make sleep-branches``). At
-slow the idle bench's operating point of the sleeping macro does not
-converge, so there is no figure there. The row is stated at fast, where
-leakage is highest.
+levels. The op-amp's own share was 0.11 uA (``make sleep-branches``). The
+bench read 0.749 uA at fast from an operating point of the sleeping macro,
+which fails at slow. From the transient it reads 0.780 uA, because the
+leakage is still falling slowly at the end of the 10 us hold (0.770 uA
+after 20 us). The row is stated at fast, where leakage is highest.
 
 Area
 ----
@@ -799,6 +963,7 @@ The drawn op-amp is 208 x 175.4 um (36,483 um2), from its GDS
 (``make layout``). cf_seq is routed in a 94.08 um square (8,851 um2) by the
 stock flow, whose power grid sets that size rather than its cells. The
 network, the trim banks and the order capacitors are not drawn yet. Their
-MIM capacitors alone cover about 41,900 um2 from the schematics' sizes
-(cf_rcnet 8,160, cf_c1bank 11,040, both cf_c2bank 1,680, cf_order 20,990).
+MIM capacitors alone cover about 42,600 um2 from the schematics' sizes
+(cf_rcnet 8,900 with the 800 um2 of CS, cf_c1bank 11,040, both cf_c2bank
+1,680, cf_order 20,990).
 This is an estimate from the schematics, not a drawn figure.

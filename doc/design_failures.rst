@@ -315,7 +315,24 @@ op-amp's finite GBW differs by 0.020 between the bandwidths, against about
 0.013 by hand, and no single predistortion holds both within 1% of 0.707.
 C2 went back to 5.03 pF, and bw now switches in 5.8% more C1 (C1WA and C1WB
 in cf_rcnet). Q is 0.707 in both modes at tt, and within 0.702 to 0.713
-at every corner.
+at every corner. The addition is 4.8% since the 1 MHz modes gained their
+summing-node capacitor, which lifts Q by 0.5%.
+
+Differential margin of the 1 MHz response
+-----------------------------------------
+
+With R3 doubled, the 1 MHz second-order response had pm_dm of 52.0 degrees
+at fast and 50.2 degrees at ss devices, bcs passives, 1.14 V and 85 C,
+against 57.3 and 55.9 in the default response. The doubled R3 moves the
+feedback network's lead pole from about 2.7 to 1.35 MHz, so the lead at the
+crossover halves, and it loads the summing node less, so the feedback
+factor and the crossover rise (33.9 against 32.2 MHz at tt). bw now switches
+1.2 pF between the summing nodes (CSA and CSB in cf_rcnet), which brings
+the crossover to 27.9 MHz at tt and pm_dm to 58.7 degrees at fast and 58.2
+at ss devices with bcs passives. A 10 um plate switch put its zero with CS
+far above the crossover and gave 3.6 degrees less than the 2 um switch that
+was kept. CS alone lifted the response's Q to 0.718 at slow, and 0.09 pF
+less of C1's 1 MHz addition put it back.
 
 Cutoff low after the switches went in
 -------------------------------------
@@ -371,7 +388,31 @@ responses at slow and in every response at tt and fast, and the settle bench
 on cf_filter at slow gives 0.120% at the counted ready. It is not mended
 yet. Gear integration and the tolerances of the other macro benches are
 already in place, and the earlier stops of this kind moved from node to node
-with small changes, so the fix is left to a run with the drawn network.
+with small changes, so the fix was left open.
+
+The macro benches of the filter's behaviour now co-simulate cf_seq's RTL
+through d_cosim instead of its 95 kit cells as transistors, and the same
+wake at slow finishes in 59 s (ready 1.391 us, error 0.123%). The stop came
+from the transistor cells' edges on the trim pins beside the sleeping
+filter, and the co-simulated outputs drive those pins through 2 kohm with
+100 ps edges.
+
+Co-simulated outputs lost after a reset
+---------------------------------------
+
+ngspice's Verilator shim, which vlnggen builds into the library, keeps the
+last value of each output in a static table and sends an output only when it
+differs from that table. A ``reset`` builds a new Verilator model and
+restarts the XSPICE nodes at 0, but the table survives. An output that ended
+one transient at 1 and starts the next at 1 is therefore never sent, and its
+node stays at 0 for the whole run. In a test deck with two transients (code
+0, then code 1 after ``alterparam`` and ``reset``), order_held and the code
+bits that stayed at 1 read 0 for the whole second run, while ready still
+counted the 56 cycles of the third order. The trim search's AC analyses do
+not trigger it, but any deck with a transient before a reset would. The
+wrapper (``benches/logic/cf_seq_cosim.v``) now holds every output at 0
+until the first rising clk edge of each run, about 3.5 ns in and long before
+en rises, so the table and the nodes both start each run at 0.
 
 Sleeping macro's operating point at slow
 ----------------------------------------
@@ -382,6 +423,15 @@ failed, ngspice kept the previous code's cutoff, and the error voided the
 run. The macro benches now set rshunt = 1e12 (1 Tohm from every node to
 ground), with which every code converges. It adds about 1 nA to the idle
 figure at fast.
+
+The idle bench kept the operating point, so it gave no power-down figure at
+slow. It now starts from zero with the supply stepping up (uic), holds the
+clock low for 10 us while the sleeping macro's leakage settles (0.19% drift
+over the last 4 us at fast, 2.0% at slow, where the current is 4 nA), and then
+reads ten cycles with the clock running. At fast this reads 0.780 uA against
+0.749 uA from the operating point. The leakage falls from above during the
+hold (0.814 uA at 2 to 4 us, 0.770 uA at 18 to 20 us in a 20 us trial), so
+the transient figure errs high, and the running clock adds about 0.004 uA.
 
 Start-up from the rail dropped at slow
 --------------------------------------

@@ -195,9 +195,11 @@ when the macro is drawn.
      - moderate
      - Measured on the transistors, the lift differs by 0.020 between the
        bandwidths, more than a predistortion between them can hold within
-       1%. bw therefore adds 5.8% to C1 (C1WA and C1WB in cf_rcnet), and the
-       2 MHz predistortion stays.
-     - rows q and q_bw at every corner (0.702 to 0.713)
+       1%. bw therefore adds to C1 (C1WA and C1WB in cf_rcnet), and the
+       2 MHz predistortion stays. The addition was 5.8% and is 4.8% since
+       the summing-node capacitor of V2 went in, because that capacitor
+       lifts Q by 0.5%.
+     - rows q and q_bw at every corner
    * - N3
      - In third order C2 falls to 2.8 pF, so R3's noise returns through it
        at twice the second-order share and the op-amp's noise gain is 3.0
@@ -216,13 +218,124 @@ when the macro is drawn.
        and judges its output at the counted ready. The wake benches end six
        cycles after ready, with the final value from the awake twin's
        operating point.
-     - rows wake_ready and wake_error of each mode at fast, settle rows at
-       tt and slow, and the macro at tt and slow (``make wake-modes``,
-       doc/records.rst)
+     - superseded by V1: every response now wakes on the macro at every
+       corner with cf_seq co-simulated, and the settle bench is retired
    * - N6
      - Counts set at slow leave the third-order modes 1.8% and 2.0% off
        final at fast and 85 C, where the trimmed filter settles last.
      - moderate
      - The counts are set from the settling of cf_filter at fast and 85 C
        and checked at slow.
-     - wake rows at fast in each mode, settle rows at slow
+     - wake rows in each response at every corner
+
+Review of the modes as built
+----------------------------
+
+The modes were read as built (the network and cf_order netlists, the trim
+searches, the wake waveforms and CI's logs), and CI's decks were rerun with
+other corner libraries and with parts of the macro removed. The plan's
+answer was then reviewed from the specification alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - CI took 40 min, and the ten macro transients took 130 of its 195
+       CPU-minutes. On the active bench, cf_seq's 95 kit cells as
+       transistors take 334 of the 465 s that 2 us of the awake macro costs.
+     - serious
+     - The macro benches of the filter's behaviour (wake, wake_bw,
+       function) co-simulate cf_seq's RTL in Verilator through d_cosim
+       (``mk/cosim.mk``, ``benches/inc/cruisefilter_cosim.inc``). idle,
+       active and one cross-check wake keep the transistor cells.
+     - CI time (README); cross-check rows views_edges, views_out4,
+       views_out8 and views_out16 at tt
+   * - V2
+     - 1 MHz second order at ss devices, bcs passives, 1.14 V and 85 C:
+       pm_dm 50.2 degrees (52.0 at fast), on the row's floor before the
+       network is drawn. The doubled R3 loads the summing node less, so the
+       loop crosses higher with less phase lead.
+     - serious
+     - bw switches 1.2 pF between the summing nodes (CSA and CSB in
+       cf_rcnet), which lowers the feedback factor from 0.47 to 0.39 in the
+       1 MHz modes. pm_dm of that response is now 58.2 degrees there and
+       58.7 at fast. The drawn op-amp is unchanged.
+     - pm_dm rows in every response at five corners, and the stability
+       runs at the four crossings of ``make crossings`` (doc/records.rst)
+   * - V3
+     - The macro's wake in the 2 MHz third-order response at slow stopped
+       with 'timestep too small' at the trim pin.
+     - moderate
+     - Every response wakes on the macro at every corner with cf_seq
+       co-simulated. The run at slow now finishes (1.391 us, 0.123%).
+     - wake rows in every response at five corners
+   * - V4
+     - A final value read a few cycles after ready sits on the same ringing
+       lobe as the value at ready and hides most of the error (0.43% read
+       as 0.21% four cycles short of the count).
+     - serious
+     - The final value comes from the awake twin, which has settled since
+       the supply came up, and the trim search keeps the twin.
+     - wake benches (``benches/wake.sp``)
+   * - V5
+     - A cross-check of the two logic views at ready cannot see a one-cycle
+       slip, and a reversed vector does not show at a symmetric code. The
+       routed netlist in Verilator raises ready two cycles early.
+     - serious
+     - The RTL, not the routed netlist, is co-simulated. The cross-check
+       runs the 2 MHz third-order response at code 6 with en half a cycle
+       from the counted clk edges, and compares the enable, cmrst and ready
+       edges (within 2 ns) and the output 4, 8 and 16 cycles after cmrst
+       falls (within 0.5% of final).
+     - rows views_edges, views_out4, views_out8 and views_out16 at tt
+       (``benches/wake_views.sp``)
+   * - V6
+     - The crossings that set the thinnest margins ran only outside CI, so
+       wiring or compensation could take them below a row unseen.
+     - moderate
+     - Two crossings are corners of ``signoff/cruisefilter.toml`` beside the
+       locked three: ss_bcs_hot (ss devices, bcs passives, 1.14 V, 85 C)
+       and ff_wcs_hot (ff devices, wcs passives, 1.26 V, 85 C).
+     - every row without its own corners, at five corners
+   * - V7
+     - Icarus through d_cosim cannot be reset, so after the trim search the
+       co-simulated outputs stay at 0 with warnings only.
+     - serious
+     - Verilator through vlnggen, which survives the reset. The wrapper
+       holds its outputs at 0 until the first clk edge of each run, because
+       the shim keeps its last outputs across a reset (doc/design_failures.rst).
+       A run whose ready never rises fails the wake and function benches.
+     - wake and function rows, and a library with its outputs held at 0,
+       which fails both benches (one run outside CI, not kept)
+
+Review of the drawn op-amp
+--------------------------
+
+One case of this review concerns the benches as they stand. The others
+concern the op-amp's layout and the datasheet, and are taken up when the
+leaves and the macro are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M5
+     - The idle bench's operating point of the sleeping macro fails at slow,
+       so there is no power-down figure there.
+     - minor
+     - The idle bench starts from zero with the supply stepping up, holds
+       the clock low for 10 us while the leakage settles, and reads ten
+       clock cycles. Its row stays at fast.
+     - idle row at fast, and the idle_corners stretch row, which prints
+       the figure at every corner

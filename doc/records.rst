@@ -363,9 +363,11 @@ op-amp's output stage sets it in every response.
 Macro wake-up in each response at tt and slow
 ---------------------------------------------
 
-``make wake-modes`` runs the wake bench on the macro (extracted op-amp,
-routed cf_seq) in each new response at tt and slow, which CI leaves to the
-settle bench on cf_filter. The six runs shared the machine with a CI run,
+``make wake-modes`` ran the wake bench on the macro (extracted op-amp,
+routed cf_seq as transistor cells) in each new response at tt and slow,
+which CI then left to the settle bench on cf_filter. The target is gone,
+because the macro benches now co-simulate cf_seq's RTL and CI runs every
+response's wake rows at every corner. The six runs shared the machine with a CI run,
 niced, and took 38 to 48 minutes each. The recorded run exited with an error:
 each 1 MHz run was also judged against the 1.5 us rows of the 2 MHz
 responses, which it misses by design (the 1 MHz rows have since moved to a
@@ -390,3 +392,89 @@ bench of their own, wake_bw), and one run did not finish.
 The stopped run is a convergence failure of the transient, not a figure. At
 slow the settle bench gives 0.120% for that response on cf_filter, and the
 macro's wake row at fast holds (1.391 us, 0.146%).
+
+Co-simulated sequencer against its transistor cells
+---------------------------------------------------
+
+Before the macro benches moved to the co-simulated RTL, the same wake decks
+were run both ways at fast (``signoff sim signoff/cruisefilter.toml wake
+--corner fast`` and ``wake_bw``, extracted op-amp, schematic network). The
+transistor-cell figures are those of CI on the previous commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Response
+     - Transistor cells: ready (us), error (%)
+     - Co-simulated RTL: ready (us), error (%)
+     - Co-simulated run time
+   * - 2 MHz, 2nd order
+     - 1.341, 0.010
+     - 1.341, 0.0101
+     - 52 s
+   * - 1 MHz, 3rd order
+     - 2.241, 0.207
+     - 2.241, 0.2075
+     - 62 s
+
+The 2 MHz third-order wake at slow, which stopped with 'timestep too small'
+on the transistor cells, finishes co-simulated in 59 s (1.391 us, 0.123%).
+
+The views run (``signoff run signoff/cf_views.toml``, one core) was timed in
+plain ngspice on its tt deck with other runs sharing the machine. With
+ngspice's XSPICE default of trtol = 1 it took 21 min 50 s. With
+``set xtrtol=7``, the value of every other bench, it took 14 min 6 s and gave
+the same edges within 0.03 ns and the same output differences within 0.02
+points. KLU in place of the default solver took 12 min 20 s, run at the same
+time, and chgtol = 1e-14 in place of 1e-15 stopped at 0.766 us with
+'timestep too small'. The deck keeps the default solver and chgtol = 1e-15.
+
+Loop margins at the crossings in every response
+-----------------------------------------------
+
+``make crossings`` now runs the stability bench at its four crossings in
+every response (``RUN=tt_bw_1_order_0 scripts/crossing.sh stability ...``),
+on the extracted op-amp with its fingers merged and the summing-node
+capacitor CS of the 1 MHz modes in the network. pm_dm in degrees (pm_cm in
+parentheses):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - 2 MHz, 2nd order
+     - 2 MHz, 3rd order
+     - 1 MHz, 2nd order
+     - 1 MHz, 3rd order
+   * - ss, bcs passives, 1.14 V, -20 C
+     - 56.7 (64.0)
+     - 71.9 (61.8)
+     - 60.6 (62.5)
+     - 75.5 (59.9)
+   * - ff, bcs passives, 1.14 V, 85 C
+     - 57.3 (65.2)
+     - 72.2 (63.5)
+     - 59.3 (63.9)
+     - 73.2 (61.8)
+   * - ff, wcs passives, 1.26 V, 85 C
+     - 70.2 (68.8)
+     - 84.0 (66.8)
+     - 73.9 (67.6)
+     - 85.1 (65.4)
+   * - ss, wcs passives, 1.14 V, 85 C
+     - 68.8 (68.3)
+     - 82.5 (66.9)
+     - 73.4 (67.1)
+     - 85.4 (65.6)
+
+Every crossing has at least 56.7 degrees of differential margin, above the
+53 degrees that the design aims for at crossings. Before CS the 1 MHz
+second-order response had 52.1 degrees at ss with bcs passives, 1.14 V and
+-20 C, and 51.9 at ff with bcs passives, 1.14 V and 85 C. The same run gave
+wake-up at the two cold and hot crossings in 1.341 us with 0.006% and
+0.010% error on the co-simulated macro, noise of 53.0, 64.3 and 71.1 uVrms,
+and op-amp GBW of 56.8 to 89.2 MHz with gain of 62.7 to 65.5 dB. The
+stability bench over 8 mismatch samples at fast gave pm_dm of 57.29 to 57.53
+degrees in the default response. The whole target took 194 s with four
+runs at a time.
+

@@ -2,7 +2,7 @@
 
 SWING := --at vin_peak=0.3,0.4,0.5,0.6,0.7,0.8
 
-.PHONY: hd3-swing wake-modes
+.PHONY: hd3-swing
 
 # HD3 against output swing, 0.6 to 1.6 Vpp differential, in each response at
 # slow (ss, 1.14 V, -20 C), where the switch at M has the least drive
@@ -12,10 +12,3 @@ hd3-swing:
 	  "hd3 --corner slow --samples 0 --at bw=0 --at order=1 $(SWING)" \
 	  "hd3 --corner slow --samples 0 --at bw=1 --at order=0 $(SWING)" \
 	  "hd3 --corner slow --samples 0 --at bw=1 --at order=1 $(SWING)"
-
-# the macro's wake-up in each new response at tt and slow
-wake-modes:
-	JOBS=6 CONFIG=$(CONFIG) scripts/sim.sh \
-	  "wake --at bw=0 --at order=1" "wake_bw --at bw=1 --at order=0" "wake_bw --at bw=1 --at order=1" \
-	  "wake --corner slow --at bw=0 --at order=1" "wake_bw --corner slow --at bw=1 --at order=0" \
-	  "wake_bw --corner slow --at bw=1 --at order=1"

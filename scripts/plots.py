@@ -73,7 +73,7 @@ def wake(path):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(fontsize=7)
-    axes[0].set_title("wake-up at tt, 0.3 V differential input (extracted op-amp)")
+    axes[0].set_title("wake-up at tt, 0.3 V input (extracted op-amp, RTL cf_seq)")
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()

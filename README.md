@@ -45,62 +45,97 @@ keeps low with a wide PMOS input pair and long NMOS loads.
 The op-amp is drawn and extracted, and every filter and macro bench
 simulates its extracted netlist (capacitance only, fingers merged as in the
 schematic, `make extract`). cf_seq is routed by the kit's stock OpenROAD
-flow, and the macro benches simulate its routed netlist. The network, the
-trim banks and the order capacitors are still schematic. The figures come
-from `signoff run signoff/cruisefilter.toml` on this commit in a clean clone,
-as CI runs it. The corners are tt (1.2 V, 27 C), slow (ss, wcs passives,
-1.14 V, -20 C) and fast (ff, bcs passives, 1.26 V, 85 C), each after the trim
-search at 27 C and 1.2 V in the response under test. "View" says which view
-of the op-amp, or of the model or the logic, made the figure.
+flow. The macro benches of the filter's behaviour (wake, wake_bw, function)
+co-simulate cf_seq's RTL in Verilator through ngspice's d_cosim, while idle
+and active simulate the routed netlist as kit transistor cells, since their
+figure is the cells' own current. One wake in `signoff/cf_views.toml` runs
+both views side by side. The network, the trim banks and the order
+capacitors are still schematic. The figures come from `signoff run` of
+`signoff/cruisefilter.toml` on this commit, as CI runs it. Each bench at each
+corner first runs the trim search at 27 C and 1.2 V in the response under
+test. The corners are:
+
+| Corner | Devices | rppd and cap_cmim | Supply | Temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 1.2 V | 27 C |
+| slow | ss | wcs | 1.14 V | -20 C |
+| fast | ff | bcs | 1.26 V | 85 C |
+| ss_bcs_hot | ss | bcs | 1.14 V | 85 C |
+| ff_wcs_hot | ff | wcs | 1.26 V | 85 C |
+
+The last two are crossings of the specification's ranges that the project
+adds beside the locked three. ss_bcs_hot has the thinnest loop margin and
+ff_wcs_hot the most noise, because the trim there picks the smallest
+capacitors. "View" says which view of the op-amp, the model or the logic
+made the figure.
 
 The default response (bw and order low) holds every row of the
 specification:
 
-| Row (bench) | Limit | tt | slow | fast | View | Status |
-|---|---|---|---|---|---|---|
-| Output noise, 1 kHz to 2 MHz (noise), uVrms | at most 120 (stretch 90) | 61.3 | 58.6 | 64.2 | extracted | met |
-| Cutoff at -20, 27, 85 C (cutoff), MHz | 1.84 to 2.16 | 2.009, 1.995, 1.972 | 2.062, 2.048, 2.026 | 1.968, 1.954, 1.932 | extracted | met |
-| Cutoff, 8 mismatch samples (cutoff), MHz | 1.84 to 2.16 | 1.992 to 1.995 | | | extracted | met |
-| Trim code chosen | | 3 | 0 | 7 | extracted | |
-| Fitted Q of the trimmed response (shape) | 0.693 to 0.721 (project row) | 0.707 | 0.710 | 0.705 | extracted | met |
-| HD3, 200 kHz, 0.6 Vpp out (hd3), dBc | at most -60 (stretch -70) | -102.3 | -108.0 | -96.3 | extracted | met |
-| HD3, worst of 8 mismatch samples (hd3), dBc | at most -60 | -101.9 | | | extracted | met |
-| Differential phase margin (stability), deg | at least 50 | 64.1 | 68.7 | 57.3 | extracted | met |
-| Common-mode phase margin, worse of the two CM loops (stability), deg | at least 50 | 66.7 | 67.7 | 65.3 | extracted | met |
-| Start-up from either rail (startup), us | at most 1 | 0.131 | 0.215 | 0.131 | extracted | met |
-| Enable to ready (wake), us | at most 1.5 | 1.341 | 1.342 | 1.341 | extracted | met |
-| Output error at ready (wake), % | at most 1 | 0.018 | 0.036 | 0.010 | extracted | met |
-| Power-down current, clock running (idle), uA | at most 1 at fast | | | 0.749 | extracted, routed cf_seq | met |
-| Input source current asleep (idle), uA | | | | 0.016 | extracted | |
-| Active current with the reference (active), mA | at most 1.2 at tt | 0.816 | | | extracted | met |
-| Gain at 400 kHz after wake-up (function), dB | within 0.5 | -0.014 | 0.064 | -0.106 | extracted | met |
-| Model cutoff against transistors (model), % | at most 3 | 0.24 | 0.04 | 0.50 | model and extracted | met |
-| Sequencer failures around the model (logic) | 0 | 0 | | | RTL, synthesised, routed | met |
-| Outputs unknown after reset (reset) | 0 | 0 | | | RTL, synthesised, routed | met |
-| Routing violations (route) | 0 | 0 | | | routed | met |
-| Worst slack, 5% derate (slack_slow, slack_fast), ns | at least 0 | | 0.31 (hold) | 0.13 (hold) | routed | met |
+| Row (bench) | Limit | tt | slow | fast | ss_bcs_hot | ff_wcs_hot | View |
+|---|---|---|---|---|---|---|---|
+| Output noise, 1 kHz to 2 MHz (noise), uVrms | at most 120 (stretch 90) | 61.3 | 58.6 | 64.2 | 64.5 | 71.1 | extracted |
+| Cutoff at -20, 27, 85 C (cutoff), MHz | 1.84 to 2.16 | 2.009, 1.995, 1.972 | 2.062, 2.048, 2.026 | 1.968, 1.954, 1.932 | 1.963, 1.950, 1.928 | 2.066, 2.051, 2.028 | extracted |
+| Cutoff, 8 mismatch samples (cutoff), MHz | 1.84 to 2.16 | 1.992 to 1.995 | | | | | extracted |
+| Trim code chosen | | 3 | 0 | 7 | 7 | 0 | extracted |
+| Fitted Q of the trimmed response (shape) | 0.693 to 0.721 (project row) | 0.707 | 0.710 | 0.705 | 0.705 | 0.716 | extracted |
+| HD3, 200 kHz, 0.6 Vpp out (hd3), dBc | at most -60 (stretch -70) | -102.3 | -108.0 | -96.3 | -97.8 | -95.4 | extracted |
+| HD3, worst of 8 mismatch samples (hd3), dBc | at most -60 | -101.9 | | | | | extracted |
+| Differential phase margin (stability), deg | at least 50 | 64.1 | 68.7 | 57.3 | 55.9 | 70.2 | extracted |
+| Common-mode phase margin, worse of the two CM loops (stability), deg | at least 50 | 66.7 | 67.7 | 65.3 | 64.6 | 68.9 | extracted |
+| Start-up from either rail (startup), us | at most 1 | 0.131 | 0.215 | 0.131 | 0.138 | 0.243 | extracted |
+| Enable to ready (wake), us | at most 1.5 | 1.341 | 1.341 | 1.341 | 1.341 | 1.341 | extracted, RTL co-simulated |
+| Output error at ready (wake), % | at most 1 | 0.018 | 0.036 | 0.010 | 0.009 | 0.038 | extracted, RTL co-simulated |
+| Power-down current, clock running (idle), uA | at most 1 at fast | 0.025 | 0.004 | 0.780 | 0.025 | 0.780 | extracted, routed cf_seq |
+| Active current with the reference (active), mA | at most 1.2 at tt | 0.816 | | | | | extracted, routed cf_seq |
+| Gain at 400 kHz after wake-up (function), dB | within 0.5 | -0.014 | 0.064 | -0.106 | -0.101 | 0.077 | extracted, RTL co-simulated |
+| Model cutoff against transistors (model), % | at most 3 | 0.24 | 0.04 | 0.50 | 0.66 | 0.37 | model and extracted |
+| Sequencer failures around the model (logic) | 0 | 0 | | | | | RTL, synthesised, routed |
+| Outputs unknown after reset (reset) | 0 | 0 | | | | | RTL, synthesised, routed |
+| Routing violations (route) | 0 | 0 | | | | | routed |
+| Worst slack, 5% derate (slack_slow, slack_fast), ns | at least 0 | | 0.31 (hold) | 0.13 (hold) | | | routed |
+
+The power-down row is the specification's at fast, where leakage is
+highest. The other corners' figures come from a stretch row of the project
+(idle_corners) that runs the same bench everywhere and gates nothing.
 
 The three other responses have rows of the project's own, with the same
 benches run in that response. Every row is met. Each cell gives tt / slow /
-fast, all on the extracted op-amp. The wake rows run on the macro at fast
-alone, where the trimmed filter settles last, and the settle bench judges
-cf_filter at tt and slow with en and cmrst driven at the counted times. The
-default response's column repeats the table above for comparison.
+fast / ss_bcs_hot / ff_wcs_hot, all on the extracted op-amp, with cf_seq's
+RTL co-simulated in the wake and function rows. The default response's
+column repeats the table above for comparison.
 
-| Row (bench), tt / slow / fast | Limit | 2 MHz, 2nd order | 2 MHz, 3rd order | 1 MHz, 2nd order | 1 MHz, 3rd order |
+| Row (bench), tt / slow / fast / ss_bcs_hot / ff_wcs_hot | Limit | 2 MHz, 2nd order | 2 MHz, 3rd order | 1 MHz, 2nd order | 1 MHz, 3rd order |
 |---|---|---|---|---|---|
-| Output noise, 1 kHz to the cutoff (noise), uVrms | at most 120 | 61.3 / 58.6 / 64.2 | 96.9 / 93.4 / 102.9 | 59.8 / 57.5 / 62.2 | 93.7 / 91.1 / 98.6 |
-| Cutoff at -20, 27, 85 C (cutoff), MHz | nominal within 8% | 2.009, 1.995, 1.972 / 2.062, 2.048, 2.026 / 1.968, 1.954, 1.932 | 2.034, 2.019, 1.996 / 1.934, 1.920, 1.897 / 1.980, 1.966, 1.943 | 1.004, 0.997, 0.985 / 1.032, 1.024, 1.013 / 0.983, 0.976, 0.964 | 1.024, 1.017, 1.006 / 0.975, 0.968, 0.957 / 0.999, 0.991, 0.980 |
-| Fitted Q (shape) | 0.693 to 0.721 | 0.707 / 0.710 / 0.705 |  | 0.707 / 0.713 / 0.702 |  |
-| Largest departure from the ideal, 0.1 fc to fc (shape3), dB | at most 0.5 |  | 0.16 / 0.15 / 0.12 |  | 0.06 / 0.07 / 0.01 |
-| Attenuation at 10 fc (shape3), dB | at least 57 |  | 60.0 / 60.3 / 59.1 |  | 60.0 / 60.2 / 59.5 |
-| HD3, fc/10, 0.6 Vpp out (hd3), dBc | at most -60 | -102.3 / -108.0 / -96.3 | -99.6 / -87.8 / -95.5 | -103.8 / -104.6 / -99.9 | -102.1 / -94.2 / -98.3 |
-| Differential phase margin (stability), deg | at least 50 | 64.1 / 68.7 / 57.3 | 79.9 / 84.1 / 72.2 | 59.2 / 63.9 / 52.0 | 73.7 / 78.6 / 65.3 |
-| Common-mode phase margin (stability), deg | at least 50 | 66.7 / 67.7 / 65.3 | 64.7 / 65.7 / 63.2 | 65.3 / 66.5 / 64.1 | 63.0 / 64.3 / 61.7 |
-| Enable to ready on the macro (wake), us | 1.5 (2 MHz), 2.5 (1 MHz) | 1.341 / 1.342 / 1.341 | - / - / 1.391 | - / - / 1.591 | - / - / 2.241 |
-| Output error at ready on the macro (wake), % | at most 1 | 0.018 / 0.036 / 0.010 | - / - / 0.146 | - / - / 0.204 | - / - / 0.207 |
-| Error of cf_filter at the counted ready (settle), % | at most 1 |  | 0.196 / 0.120 / - | 0.269 / 0.191 / - | 0.027 / 0.111 / - |
-| Model cutoff against transistors (model), % | at most 3 | 0.24 / 0.04 / 0.50 | 0.51 / 1.00 / 0.16 | 0.09 / 0.17 / 0.04 | 0.50 / 0.61 / 0.40 |
+| Output noise, 1 kHz to the cutoff (noise), uVrms | at most 120 | 61.3 / 58.6 / 64.2 / 64.5 / 71.1 | 96.9 / 93.4 / 102.9 / 103.4 / 114.5 | 60.2 / 58.0 / 62.6 / 62.8 / 70.0 | 94.7 / 92.3 / 99.5 / 99.9 / 112.4 |
+| Cutoff at 27 C (cutoff), MHz | nominal within 8% | 1.995 / 2.048 / 1.954 / 1.950 / 2.051 | 2.019 / 1.920 / 1.966 / 1.954 / 1.931 | 1.001 / 1.030 / 0.978 / 0.978 / 1.031 | 1.024 / 0.977 / 0.997 / 0.994 / 0.979 |
+| Cutoff over -20 to 85 C (cutoff), MHz | nominal within 8% | 1.928 to 2.066 | 1.897 to 2.034 | 0.967 to 1.038 | 0.966 to 1.031 |
+| Fitted Q (shape) | 0.693 to 0.721 | 0.707 / 0.710 / 0.705 / 0.705 / 0.716 | | 0.707 / 0.714 / 0.702 / 0.702 / 0.717 | |
+| Largest departure from the ideal, 0.1 fc to fc (shape3), dB | at most 0.5 | | 0.16 / 0.15 / 0.12 / 0.12 / 0.26 | | 0.08 / 0.10 / 0.03 / 0.03 / 0.16 |
+| Attenuation at 10 fc (shape3), dB | at least 57 | | 60.0 / 60.3 / 59.1 / 58.6 / 60.5 | | 60.5 / 60.9 / 59.8 / 59.8 / 61.0 |
+| HD3, fc/10, 0.6 Vpp out (hd3), dBc | at most -60 | -102.3 / -108.0 / -96.3 / -97.8 / -95.4 | -99.6 / -87.8 / -95.5 / -93.1 / -94.7 | -103.5 / -104.3 / -99.6 / -99.3 / -98.8 | -102.0 / -94.3 / -98.2 / -96.8 / -97.4 |
+| Differential phase margin (stability), deg | at least 50 | 64.1 / 68.7 / 57.3 / 55.9 / 70.2 | 79.9 / 84.2 / 72.2 / 70.7 / 84.0 | 68.2 / 75.9 / 58.7 / 58.2 / 73.9 | 82.1 / 89.6 / 72.6 / 72.3 / 85.1 |
+| Common-mode phase margin (stability), deg | at least 50 | 66.7 / 67.7 / 65.3 / 64.6 / 68.9 | 64.7 / 65.8 / 63.3 / 63.3 / 66.8 | 65.3 / 66.5 / 64.1 / 63.2 / 67.6 | 63.0 / 64.3 / 61.7 / 61.5 / 65.5 |
+| Enable to ready on the macro (wake), us | 1.5 (2 MHz), 2.5 (1 MHz) | 1.341 at every corner | 1.391 at every corner | 1.591 at every corner | 2.241 at every corner |
+| Output error at ready on the macro (wake), % | at most 1 | 0.018 / 0.036 / 0.010 / 0.009 / 0.038 | 0.191 / 0.123 / 0.145 / 0.132 / 0.064 | 0.245 / 0.199 / 0.205 / 0.199 / 0.301 | 0.091 / 0.201 / 0.205 / 0.201 / 0.386 |
+| Gain after wake-up at fc/5 (function), dB | within 0.5 | -0.014 / 0.064 / -0.106 / -0.101 / 0.077 | 0.009 / 0.085 / -0.085 / -0.079 / 0.108 | -0.018 / 0.030 / -0.073 / -0.073 / 0.039 | -0.002 / 0.042 / -0.058 / -0.057 / 0.055 |
+| Model cutoff against transistors (model), % | at most 3 | 0.24 / 0.04 / 0.50 / 0.66 / 0.37 | 0.52 / 1.00 / 0.16 / 0.41 / 0.40 | 0.07 / 0.09 / 0.05 / 0.07 / 0.05 | 0.52 / 0.61 / 0.55 / 0.80 / 0.49 |
+
+The 1 MHz responses switch 1.2 pF between the summing nodes (CS in
+cf_rcnet), which lowers the loop's feedback factor from 0.47 to 0.39 and
+its crossover from 33.9 to 27.9 MHz at tt. Without it the 1 MHz second-order
+response had 52.0 degrees at fast and 50.2 at ss_bcs_hot, because its doubled
+R3 gives the loop less phase lead. The datasheet gives the reasons for this
+choice. The thinnest row is now the 2 MHz third-order noise at ff_wcs_hot,
+114.5 uVrms against 120, where R3's noise returns through the smaller C2 and
+the trim picks the smallest capacitors.
+
+The two views of cf_seq agree in `signoff/cf_views.toml`. At tt in the 2 MHz
+third-order response at code 6, with en half a clock period from the counted
+clk edges, the enable, cmrst and ready edges of the co-simulated RTL lie
+within 0.76 ns of the transistor cells' (row at most 2 ns), and the
+differential outputs differ by 0.108%, 0.068% and 0.054% of final 4, 8 and
+16 cycles after cmrst falls (rows at most 0.5%).
 
 The drawn op-amp alone (`signoff/cf_opamp.toml`, Magic's netlist with every
 finger apart) has zero DRC errors in the kit's deck, matches its schematic in
@@ -109,54 +144,48 @@ covers 208 x 175.4 um (36,483 um2). `make rules` finds every N+ area within
 15.0 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing
 fault.
 
-The default response keeps its figures from before the modes: noise and
-the cutoff at 27 C within 0.3% at every corner, pm_dm within 0.2 degree, and
-HD3 at -96.3 dBc or lower. pm_cm rose by 2 to 4.5 degrees. The power-down current rose from
-0.577 to 0.749 uA at fast, from the leakage of the 31 cells that cf_seq gained
-for the modes. In third order the noise is 96.9 uVrms at tt and 102.9 at fast
-(about 103 and 108 by hand), with R3 the main term, so those responses do not
-reach the 90 uVrms stretch. The 1 MHz second-order response has the thinnest
-differential margin, 52.0 degrees at fast, because its doubled R3 gives the
-feedback less phase lead at the crossover. The noise split by device in each
-response is in the datasheet (`make noise-split`).
-
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst). Design failures met
-on the way are in [doc/design_failures.rst](doc/design_failures.rst), the
-review of the plan with the test that covers each case in
+The noise split by device in each response is in the datasheet (`make
+noise-split`). The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+Design failures met on the way are in
+[doc/design_failures.rst](doc/design_failures.rst), the review of the plan
+with the test that covers each case in
 [doc/design_review.rst](doc/design_review.rst), and runs kept outside CI in
 [doc/records.rst](doc/records.rst).
 
 ## Use
 
 ```
-make          # netlists of the xschem leaves, cf_seq synthesised and routed, the op-amp layout
-make sim      # the whole macro at the typical corner, side by side, logs in build/sim/
+make          # netlists of the xschem leaves, cf_seq synthesised, routed and compiled for co-simulation, the op-amp layout
+make sim      # the macro at the typical corner in every response, cf_seq co-simulated, logs in build/sim/
 make check    # unit tests, the cf_seq logic tests, the rule check of the layout, and signoff run on every configuration
 ```
 
 `make check` is the test command, and `.ci/run` calls it after installing what
-it needs. It builds everything, then runs `signoff run` on
-`signoff/cf_opamp.toml` (the drawn op-amp alone, with DRC, LVS and its margin
-on the extracted netlist) and on `signoff/cruisefilter.toml` (every row of
-the specification and the rows of the modes), while the unit tests and the
-rule check run beside it. `.ci/run` on a clean clone of the modes' code took
-43 min 25 s on 8 cores, with niced record runs sharing the machine. The long
-pole is the macro transients: the function bench at three corners and the
-wake bench at three corners and in each new response at fast.
+it needs. It builds everything, then runs `signoff run` on three
+configurations side by side, while the unit tests and the rule check run
+beside them:
 
-`make sim` runs the function, wake and active benches at tt in the default
-response and the function and wake benches in the 1 MHz third-order
-response, five runs side by side. It prints a line as each run starts and
-its figures as it ends, and keeps the tools' output in build/sim/.
-On this machine (8 cores) `make sim` took 35 minutes, with the plot runs
-sharing the machine for its first 17 minutes. The function run in the 1 MHz
-third-order response is the long pole (35 minutes, gain -0.004 dB), since it
-reads a whole period of its 200 kHz tone after a 2.24 us wake-up. In the
-default response the function run took 21 minutes (gain -0.014 dB), the
-wake run 14 (1.341 us, 0.018%) and the active run 8 (0.816 mA). The 1 MHz
-third-order wake run gave 2.241 us and 0.099%, but was judged against the
-1.5 us rows as well, which it misses by design, so that run has since moved
-to its own bench (wake_bw) and make sim was not rerun after the change.
+| Configuration | What it judges | Cores |
+|---|---|---|
+| `signoff/cf_views.toml` | The wake with cf_seq as transistor cells beside its co-simulated RTL, at tt | 1 |
+| `signoff/cf_opamp.toml` | The drawn op-amp alone, with DRC, LVS and its margin on the extracted netlist | 1 |
+| `signoff/cruisefilter.toml` | Every row of the specification and the rows of the modes, at five corners | the rest |
+
+The views run is the longest single run (about 14 minutes on a free core),
+so it starts first. `.ci/run` on a clean clone with an empty HOME took
+16 min 7 s on 8 cores, and the views run ended it: the build took about a
+minute, the macro's configuration 13 min 11 s (its rows 699 s and its four
+faults 92 s), and the views run 15 min 1 s beside it. The unit tests ran
+beside them. With cf_seq's RTL co-simulated, a wake or function run takes 30
+to 95 s, and the trim search bisects the bank in four or five analyses
+instead of eight. By the CPU time of this run a 2-core machine would need about
+an hour (not tried).
+
+`make sim` runs the wake and function benches at tt in every response, eight
+runs side by side on the co-simulated macro, and says so. It prints a line as
+each run starts and its figures as it ends, and keeps the tools' output in
+build/sim/. On this machine (8 cores, build current) `make sim` took 66 s,
+and every run met its rows.
 
 Each configuration also plants its faults in a copy of the project and
 checks that a row catches each one:
@@ -180,18 +209,19 @@ checks that a row catches each one:
 | `make plots` | The datasheet's response, modes, wake-up and noise density plots, from runs at tt |
 | `make model-sweep` | The model's cutoff at every trim code over supply and temperature at each process corner, in every response |
 | `make hd3-swing` | HD3 against output swing from 0.6 to 1.6 Vpp at slow, in every response |
-| `make wake-modes` | The macro's wake-up in each new response at tt and slow |
+| `make cosim` | Compiles cf_seq's RTL with the kit's cell Verilog through ngspice's vlnggen (Verilator) for the macro benches |
 | `make crossings` | The shortest bench of each block at the crossings of the corners |
 | `make mode-change` | A second wake-up after a short sleep at slow, and the sleep current after a wake-up at fast |
 
-The results of `make crossings`, `make mode-change`, `make model-sweep`,
-`make hd3-swing` and `make wake-modes` are kept in
+The results of `make crossings`, `make mode-change`, `make model-sweep` and
+`make hd3-swing` are kept in
 [doc/records.rst](doc/records.rst).
 
 ## Tools
 
 The project needs ngspice, xschem, Magic, Netgen, KLayout with its Python
 module (`PYTHON_EXE`, /opt/eda/bin/python3 by default), Yosys, Icarus Verilog,
+Verilator with g++ (for ngspice's vlnggen and d_cosim),
 OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 (with
 matplotlib for `make plots` alone), GNU make and the IHP SG13G2 PDK under
 `PDK_ROOT`. It also needs
@@ -210,8 +240,8 @@ is signed off. A run that ends SIGNOFF OPEN has every failing item on
 | spice/ | cf_filter and cruisefilter, the levels above the leaves |
 | rtl/, syn/, flow/ | cf_seq, its synthesis to kit cells, and its stock-flow configuration |
 | model/ | The real-number model of the filter and its testbenches |
-| benches/ | ngspice decks of every row, the shared parts in benches/inc, and the command benches (model, logic, reset, flow) |
-| signoff/ | The configurations, the locked specification tables, the pending list |
+| benches/ | ngspice decks of every row, the shared parts in benches/inc (the co-simulated macro in cruisefilter_cosim.inc), the command benches (model, logic, reset, flow), and cf_seq's wrapper for co-simulation in benches/logic |
+| signoff/ | The configurations, the cells they share (cells.toml), the locked specification tables, the pending list |
 | tests/ | Known-answer tests of the measurements and benches, the cf_seq test, planted faults |
 | scripts/ | Netlisting, the noise split, the response fits of both orders, the kit rule check, the crossing runs, `make sim` |
 | doc/ | Datasheet, design review, design failures, recorded runs |
