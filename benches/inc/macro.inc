@@ -11,8 +11,4 @@
 .include spice/cruisefilter.spice
 .include benches/inc/drive.inc
 xdut vdd 0 inp inn outp outn iref en clk t0 t1 t2 bw order ready cruisefilter
-vclk clkdrv 0 pulse(0 {vdd} 3n 1n 1n 11.5n 25n)
-rclk clkdrv clk 200
-ven endrv 0 pulse(0 {vdd} {ten} 1n 1n 1 2)
-ren endrv en 200
-cready ready 0 10f
+.include benches/inc/macro_pins.inc
