@@ -172,10 +172,10 @@ beside them:
 | `signoff/cruisefilter.toml` | Every row of the specification and the rows of the modes, at five corners | the rest |
 
 The views run is the longest single run (about 14 minutes on a free core),
-so it starts first. `.ci/run` on a clean clone with an empty HOME took
-16 min 7 s on 8 cores, and the views run ended it: the build took about a
-minute, the macro's configuration 13 min 11 s (its rows 699 s and its four
-faults 92 s), and the views run 15 min 1 s beside it. The unit tests ran
+so it starts first. `.ci/run` on a clean clone of f4fe143 with an empty HOME
+took 15 min 45 s on 8 cores, and the views run ended it: the build took
+about a minute, the macro's configuration 13 min (its rows 681 s and its
+four faults 98 s), and the views run 14 min 37 s beside it. The unit tests ran
 beside them. With cf_seq's RTL co-simulated, a wake or function run takes 30
 to 95 s, and the trim search bisects the bank in four or five analyses
 instead of eight. By the CPU time of this run a 2-core machine would need about
