@@ -116,7 +116,7 @@ rules: build/layout/cf_opamp.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/cf_opamp.gds
 
-build/layout/cf_opamp.gds: layout/cf_opamp.tcl layout/cf_opamp_bias.tcl
+build/layout/cf_opamp.gds: layout/cf_opamp.tcl layout/cf_opamp_bias.tcl layout/draw.tcl
 	rm -f $@
 	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/cf_opamp.tcl </dev/null
 	test -s $@

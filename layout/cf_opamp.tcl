@@ -10,53 +10,7 @@ file delete {*}[glob -nocomplain *.mag]
 snap internal
 units microns
 
-# drawing helpers
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc stack {x y from to} {
-    for {set level $from} {$level <= $to} {incr level} {
-        rect metal$level [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Each generator cell is made once through magic::gencell and then placed by its origin.
-proc generated {type params} {
-    global made
-    set key "$type $params"
-    if {![info exists made($key)]} {
-        box 0 0 0 0
-        magic::gencell sg13g2::$type fresh {*}$params
-        set made($key) [instance list celldef fresh]
-        select cell fresh
-        delete
-    }
-    return $made($key)
-}
-
-proc place {type params x y} {
-    getcell [generated $type $params] child 0 0 parent $x $y
-}
-
-# A one-sided gate contact moves the generator's origin off the channel by 0.095 um.
-# The offset is undone here, so x y is always the middle of the channel.
-proc mos {type x y params} {
-    set shift 0
-    if {[dict exists $params botc] && ![dict get $params botc]} {set shift 0.095}
-    if {[dict exists $params topc] && ![dict get $params topc]} {set shift -0.095}
-    place $type $params $x [expr {$y + $shift}]
-}
+source $root/layout/draw.tcl
 
 # one row of a matched pair, units in the order given (A or B), drains to
 # the bar above for A and below for B, sources on the strips between
@@ -121,42 +75,6 @@ proc gate_bar {x1 x2 edge side} {
 proc dummy_tie {strip gate ytop} {
     rect metal1 [expr {$strip - 0.15}] [expr {$ytop - 0.1}] [expr {$strip + 0.15}] [expr {$ytop + 0.415}]
     rect metal1 [expr {min($strip, $gate) - 0.15}] [expr {$ytop + 0.115}] [expr {max($strip, $gate) + 0.15}] [expr {$ytop + 0.415}]
-}
-
-# TopMetal1 landing for a capacitor top plate, from a Metal5 pad at x y
-proc landing {x y} {
-    rect metal5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
-}
-
-# Magic writes rppd without EXTBlock (111/0), which LVS needs to see a resistor.
-# It is added to the GDS here over each resistor's pSD.
-proc add_extblock {gds} {
-    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    exec $python - $gds << {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-psd, block = layout.layer(14, 0), layout.layer(111, 0)
-for cell in layout.each_cell():
-    if cell.name.startswith("rppd_"):
-        cell.shapes(block).insert(cell.shapes(psd))
-layout.write(sys.argv[1])
-}
-}
-
-proc ntap {x1 y1 x2 y2} {
-    rect nsubdiff $x1 $y1 $x2 $y2
-    rect nsubdiffcont [expr {$x1 + 0.3}] [expr {($y1 + $y2) / 2 - 0.2}] [expr {$x2 - 0.3}] [expr {($y1 + $y2) / 2 + 0.2}]
-    rect metal1 [expr {$x1 + 0.25}] [expr {($y1 + $y2) / 2 - 0.2}] [expr {$x2 - 0.25}] [expr {($y1 + $y2) / 2 + 0.2}]
-}
-
-proc ptap {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect psubdiffcont [expr {$x1 + 0.3}] [expr {($y1 + $y2) / 2 - 0.2}] [expr {$x2 - 0.3}] [expr {($y1 + $y2) / 2 + 0.2}]
-    rect metal1 [expr {$x1 + 0.25}] [expr {($y1 + $y2) / 2 - 0.2}] [expr {$x2 - 0.25}] [expr {($y1 + $y2) / 2 + 0.2}]
 }
 
 # ------------------------------------------------------------------
