@@ -116,6 +116,12 @@ rules: build/layout/cf_opamp.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/cf_opamp.gds
 
+# passive leaves, one script each
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	rm -f $@
+	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	test -s $@
+
 build/layout/cf_opamp.gds: layout/cf_opamp.tcl layout/cf_opamp_bias.tcl layout/draw.tcl
 	rm -f $@
 	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/cf_opamp.tcl </dev/null

@@ -180,38 +180,3 @@ C {devices/lab_pin.sym} 1620 400 0 1 {name=l99 lab=vss}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l100 lab=plate_n2}
 T {As MSP0} 1620 450 0 0 0.2 0.2 {}
 
-T {Estimated wire loads} 0 540 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 660 0 0 {name=CW1 m=1 value=5f}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l101 lab=ap}
-C {devices/lab_pin.sym} 0 690 0 0 {name=l102 lab=vss}
-C {devices/capa.sym} 120 660 0 0 {name=CW2 m=1 value=5f}
-C {devices/lab_pin.sym} 120 630 0 0 {name=l103 lab=an}
-C {devices/lab_pin.sym} 120 690 0 0 {name=l104 lab=vss}
-C {devices/capa.sym} 240 660 0 0 {name=CW3 m=1 value=2f}
-C {devices/lab_pin.sym} 240 630 0 0 {name=l105 lab=plate_p0}
-C {devices/lab_pin.sym} 240 690 0 0 {name=l106 lab=vss}
-C {devices/capa.sym} 360 660 0 0 {name=CW4 m=1 value=3f}
-C {devices/lab_pin.sym} 360 630 0 0 {name=l107 lab=plate_p1}
-C {devices/lab_pin.sym} 360 690 0 0 {name=l108 lab=vss}
-C {devices/capa.sym} 480 660 0 0 {name=CW5 m=1 value=5f}
-C {devices/lab_pin.sym} 480 630 0 0 {name=l109 lab=plate_p2}
-C {devices/lab_pin.sym} 480 690 0 0 {name=l110 lab=vss}
-C {devices/capa.sym} 600 660 0 0 {name=CW6 m=1 value=2f}
-C {devices/lab_pin.sym} 600 630 0 0 {name=l111 lab=plate_n0}
-C {devices/lab_pin.sym} 600 690 0 0 {name=l112 lab=vss}
-C {devices/capa.sym} 720 660 0 0 {name=CW7 m=1 value=3f}
-C {devices/lab_pin.sym} 720 630 0 0 {name=l113 lab=plate_n1}
-C {devices/lab_pin.sym} 720 690 0 0 {name=l114 lab=vss}
-C {devices/capa.sym} 840 660 0 0 {name=CW8 m=1 value=5f}
-C {devices/lab_pin.sym} 840 630 0 0 {name=l115 lab=plate_n2}
-C {devices/lab_pin.sym} 840 690 0 0 {name=l116 lab=vss}
-C {devices/capa.sym} 960 660 0 0 {name=CW9 m=1 value=1f}
-C {devices/lab_pin.sym} 960 630 0 0 {name=l117 lab=t0_n}
-C {devices/lab_pin.sym} 960 690 0 0 {name=l118 lab=vss}
-C {devices/capa.sym} 1080 660 0 0 {name=CW10 m=1 value=1f}
-C {devices/lab_pin.sym} 1080 630 0 0 {name=l119 lab=t1_n}
-C {devices/lab_pin.sym} 1080 690 0 0 {name=l120 lab=vss}
-C {devices/capa.sym} 1200 660 0 0 {name=CW11 m=1 value=1f}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l121 lab=t2_n}
-C {devices/lab_pin.sym} 1200 690 0 0 {name=l122 lab=vss}
-T {Plate runs grow with the number of units on them} 0 720 0 0 0.2 0.2 {}

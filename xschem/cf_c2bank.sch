@@ -124,29 +124,3 @@ C {devices/lab_pin.sym} 1620 20 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1620 50 0 1 {name=l62 lab=plate2}
 T {As MS0} 1620 70 0 0 0.2 0.2 {}
 
-T {Estimated wire loads} 0 200 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 320 0 0 {name=CW1 m=1 value=3f}
-C {devices/lab_pin.sym} 0 290 0 0 {name=l63 lab=sum}
-C {devices/lab_pin.sym} 0 350 0 0 {name=l64 lab=vss}
-C {devices/capa.sym} 120 320 0 0 {name=CW2 m=1 value=3f}
-C {devices/lab_pin.sym} 120 290 0 0 {name=l65 lab=out}
-C {devices/lab_pin.sym} 120 350 0 0 {name=l66 lab=vss}
-C {devices/capa.sym} 240 320 0 0 {name=CW3 m=1 value=2f}
-C {devices/lab_pin.sym} 240 290 0 0 {name=l67 lab=plate0}
-C {devices/lab_pin.sym} 240 350 0 0 {name=l68 lab=vss}
-C {devices/capa.sym} 360 320 0 0 {name=CW4 m=1 value=2f}
-C {devices/lab_pin.sym} 360 290 0 0 {name=l69 lab=plate1}
-C {devices/lab_pin.sym} 360 350 0 0 {name=l70 lab=vss}
-C {devices/capa.sym} 480 320 0 0 {name=CW5 m=1 value=3f}
-C {devices/lab_pin.sym} 480 290 0 0 {name=l71 lab=plate2}
-C {devices/lab_pin.sym} 480 350 0 0 {name=l72 lab=vss}
-C {devices/capa.sym} 600 320 0 0 {name=CW6 m=1 value=1f}
-C {devices/lab_pin.sym} 600 290 0 0 {name=l73 lab=t0_n}
-C {devices/lab_pin.sym} 600 350 0 0 {name=l74 lab=vss}
-C {devices/capa.sym} 720 320 0 0 {name=CW7 m=1 value=1f}
-C {devices/lab_pin.sym} 720 290 0 0 {name=l75 lab=t1_n}
-C {devices/lab_pin.sym} 720 350 0 0 {name=l76 lab=vss}
-C {devices/capa.sym} 840 320 0 0 {name=CW8 m=1 value=1f}
-C {devices/lab_pin.sym} 840 290 0 0 {name=l77 lab=t2_n}
-C {devices/lab_pin.sym} 840 350 0 0 {name=l78 lab=vss}
-T {Plate runs grow with the number of units on them} 0 380 0 0 0.2 0.2 {}

@@ -136,13 +136,6 @@ on the output''')
     else:
         s.text(0,y+50,'As the positive side')
 
-s.head(0,1900,'Estimated wire loads')
-loads=[('mp',3),('mn',3),('ap',3),('an',3),('sump',2),('sumn',2),('c3p',5),('c3n',5),('c1p',2),('c1n',2)]
-for k,(n,c) in enumerate(loads):
-    x=k*120
-    s.lines.append('C {devices/capa.sym} %d 2020 0 0 {name=CW%d m=1 value=%df}'%(x,k+1,c))
-    s.lab(x,1990,n); s.lab(x,2050,'vss')
-s.text(0,2080,'Plate runs of the fixed parts, and the nodes they hang on')
 s.write(str(here / 'cf_order.sch'))
 
 sym(str(here / "cf_order.sym"),

@@ -621,36 +621,3 @@ C {devices/lab_pin.sym} 2620 1610 0 1 {name=l418 lab=outp}
 C {devices/lab_pin.sym} 2620 1640 0 1 {name=l419 lab=vss}
 C {devices/lab_pin.sym} 2620 1670 0 1 {name=l420 lab=c2n2}
 T {As the positive side} 0 1690 0 0 0.2 0.2 {}
-
-T {Estimated wire loads} 0 1900 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 2020 0 0 {name=CW1 m=1 value=3f}
-C {devices/lab_pin.sym} 0 1990 0 0 {name=l421 lab=mp}
-C {devices/lab_pin.sym} 0 2050 0 0 {name=l422 lab=vss}
-C {devices/capa.sym} 120 2020 0 0 {name=CW2 m=1 value=3f}
-C {devices/lab_pin.sym} 120 1990 0 0 {name=l423 lab=mn}
-C {devices/lab_pin.sym} 120 2050 0 0 {name=l424 lab=vss}
-C {devices/capa.sym} 240 2020 0 0 {name=CW3 m=1 value=3f}
-C {devices/lab_pin.sym} 240 1990 0 0 {name=l425 lab=ap}
-C {devices/lab_pin.sym} 240 2050 0 0 {name=l426 lab=vss}
-C {devices/capa.sym} 360 2020 0 0 {name=CW4 m=1 value=3f}
-C {devices/lab_pin.sym} 360 1990 0 0 {name=l427 lab=an}
-C {devices/lab_pin.sym} 360 2050 0 0 {name=l428 lab=vss}
-C {devices/capa.sym} 480 2020 0 0 {name=CW5 m=1 value=2f}
-C {devices/lab_pin.sym} 480 1990 0 0 {name=l429 lab=sump}
-C {devices/lab_pin.sym} 480 2050 0 0 {name=l430 lab=vss}
-C {devices/capa.sym} 600 2020 0 0 {name=CW6 m=1 value=2f}
-C {devices/lab_pin.sym} 600 1990 0 0 {name=l431 lab=sumn}
-C {devices/lab_pin.sym} 600 2050 0 0 {name=l432 lab=vss}
-C {devices/capa.sym} 720 2020 0 0 {name=CW7 m=1 value=5f}
-C {devices/lab_pin.sym} 720 1990 0 0 {name=l433 lab=c3p}
-C {devices/lab_pin.sym} 720 2050 0 0 {name=l434 lab=vss}
-C {devices/capa.sym} 840 2020 0 0 {name=CW8 m=1 value=5f}
-C {devices/lab_pin.sym} 840 1990 0 0 {name=l435 lab=c3n}
-C {devices/lab_pin.sym} 840 2050 0 0 {name=l436 lab=vss}
-C {devices/capa.sym} 960 2020 0 0 {name=CW9 m=1 value=2f}
-C {devices/lab_pin.sym} 960 1990 0 0 {name=l437 lab=c1p}
-C {devices/lab_pin.sym} 960 2050 0 0 {name=l438 lab=vss}
-C {devices/capa.sym} 1080 2020 0 0 {name=CW10 m=1 value=2f}
-C {devices/lab_pin.sym} 1080 1990 0 0 {name=l439 lab=c1n}
-C {devices/lab_pin.sym} 1080 2050 0 0 {name=l440 lab=vss}
-T {Plate runs of the fixed parts, and the nodes they hang on} 0 2080 0 0 0.2 0.2 {}

@@ -11,18 +11,27 @@ s=Sch(source='xschem/cf_rcnet.py', title='Rauch network with R1 tapped at M, bw 
 s.pins([('inp','in'),('inn','in'),('ap','io'),('an','io'),('mp','io'),('mn','io'),('sump','io'),('sumn','io'),
         ('outp','io'),('outn','io'),('cmref','out'),('bw','in'),('vdd','io'),('vss','io')], y=-560)
 s.lines.append('')
+
+# Every resistor of the section is a string of equal segments, so its ratios
+# are counts. The segment is 0.938 kohm at tt, 6.97 um of rppd 2 um wide.
+SEGMENT = '6.97u'
+def string(x, y, name, a, b, count, l=SEGMENT, w='2u'):
+    nodes = [a] + ['%s_%d' % (name.lower(), k) for k in range(1, count)] + [b]
+    for k in range(count):
+        s.rppd(x + 30 * (k % 6), y + 80 * (k // 6), '%s_%d' % (name, k + 1), nodes[k], nodes[k + 1], l, w)
+
 # halves
 for side,(i,a,m,sm,o,y0) in {'P':('inp','ap','mp','sump','outn',-300),'N':('inn','an','mn','sumn','outp',100)}.items():
     h='p' if side=='P' else 'n'
     s.head(0,y0-120,'Positive half' if side=='P' else 'Negative half')
-    s.rppd(0,y0,'R1A1'+side,i,m,'70.85u')
-    s.rppd(200,y0,'R1B1'+side,m,a,'93.37u')
-    s.rppd(400,y0,'R1A2'+side,i,m+'2','57.02u')
-    s.rppd(600,y0,'R1B2'+side,m+'2','r1end'+h,'93.37u')
-    s.rppd(800,y0,'R2A'+side,a,o,'173.85u')
-    s.rppd(1000,y0,'R2B'+side,'r2end'+h,o,'173.85u')
-    s.rppd(1200,y0,'R3A'+side,a,sm,'86.40u')
-    s.rppd(1400,y0,'R3B'+side,a,'r3end'+h,'86.40u')
+    string(0,y0,'R1A1'+side,i,m,10)
+    string(200,y0,'R1B1'+side,m,a,13)
+    string(400,y0,'R1A2'+side,i,m+'2',8)
+    string(600,y0,'R1B2'+side,m+'2','r1end'+h,13)
+    string(800,y0,'R2A'+side,a,o,24)
+    string(1000,y0,'R2B'+side,'r2end'+h,o,24)
+    string(1200,y0,'R3A'+side,a,sm,12)
+    string(1400,y0,'R3B'+side,a,'r3end'+h,12)
     s.cap(1600,y0,'C2'+side,sm,o,'38.57')
     s.nmos(1800,y0,'MR1M'+side,m,'full',m+'2','160u','0.25u',16)
     s.nmos(2000,y0,'MR1A'+side,a,'full','r1end'+h,'50u','0.25u',5)
@@ -30,31 +39,34 @@ for side,(i,a,m,sm,o,y0) in {'P':('inp','ap','mp','sump','outn',-300),'N':('inn'
     s.nmos(2400,y0,'MR3'+side,sm,'full','r3end'+h,'60u','0.25u',6)
     if side=='P':
         s.text(0,y0+50,'''R1a, the first of two
-strings, 9.19 kohm. With
-bw set it alone stands
-with the 0.99 kohm source,
-2 (R1a + 0.99 k).''')
-        s.text(200,y0+50,'''R1b, 12.10 kohm. The
-split at M near 40% of
-R1 keeps C3 smallest.''')
+strings, 10 segments,
+9.38 kohm. With bw set it
+alone stands with the
+0.99 kohm source, so it
+is 2 (R1a + 0.99 k) - 0.99 k.''')
+        s.text(200,y0+50,'''R1b, 13 segments,
+12.20 kohm. The split at
+M near 40% of R1 keeps
+C3 smallest.''')
         s.text(400,y0+50,'''Second R1a string,
-7.40 kohm, so that both
-give 4.10 kohm''')
+8 segments, 7.51 kohm,
+so that both give
+4.17 kohm''')
         s.text(600,y0+50,'''Second R1b string,
-12.10 kohm, cut at A''')
-        s.text(800,y0+50,'''R2, two 22.5 kohm
-strings, 11.25 kohm
-with both in, 1/(2 Q w0
-C2) at 2.00 MHz and
-C2 of 5 pF''')
+13 segments, cut at A''')
+        s.text(800,y0+50,'''R2, two strings of 24
+segments, 22.5 kohm each,
+11.26 kohm with both in,
+1/(2 Q w0 C2) at 2.00 MHz
+and C2 of 5 pF. R1 with
+the source equals it.''')
         s.text(1000,y0+50,'''Second R2 string,
 cut at A''')
-        s.text(1200,y0+50,'''R3, two 11.2 kohm
-strings, 5.60 kohm
-with both in. R2 k/(1 + k)
-with k = 0.990, where Q
-peaks at 0.707 over
-R3/R2, so ratio errors
+        s.text(1200,y0+50,'''R3, two strings of 12
+segments, 5.63 kohm with
+both in, half of R2. Q
+peaks at 0.707 near that
+ratio, so ratio errors
 leave it there.''')
         s.text(1400,y0+50,'''Second R3 string,
 cut at the summing
@@ -96,11 +108,11 @@ per side is 0.80 of the 9.13 pF nominal
 s.cap(400,540,'C1B','an','ap','49.16')
 s.text(420,590,'''C1 fixed, other half, flipped so that
 each side carries one bottom plate''')
-s.rppd(800,540,'RCP','inp','cmref','196.645u','0.5u')
-s.text(820,590,'''CM sense, 100.0 kohm. Narrow to keep
-it short. R1, R3 and C1 absorb its
+string(800,540,'RCP','inp','cmref',8,'24.34u','0.5u')
+s.text(820,590,'''CM sense, 100.0 kohm in 8 segments.
+Narrow to keep it short. R1, R3 and C1 absorb its
 1% load on the input.''')
-s.rppd(1200,540,'RCN','inn','cmref','196.645u','0.5u')
+string(1200,540,'RCN','inn','cmref',8,'24.34u','0.5u')
 s.text(1220,590,'CM sense, as RCP')
 s.cap(1600,540,'C1WA','w1p','w1n','12.03')
 s.cap(1800,540,'C1WB','w1n','w1p','12.03')
@@ -133,13 +145,6 @@ switch gate within 200 ns''')
 s.pmos(600,800,'MPW','wide','full','vdd','0.3u','0.4u')
 s.nmos(600,900,'MNW','wide','full','vss','0.3u','0.45u',model='sg13_hv_nmos')
 s.text(640,950,'wide is bw, buffered')
-s.head(0,1060,'Estimated wire loads')
-loads=[('inp',3),('inn',3),('ap',5),('an',5),('mp',3),('mn',3),('sump',3),('sumn',3),('outp',5),('outn',5),('cmref',2),('mp2',2),('mn2',2)]
-for k,(n,c) in enumerate(loads):
-    x=k*120
-    s.lines.append('C {devices/capa.sym} %d 1180 0 0 {name=CW%d m=1 value=%df}'%(x,k+1,c))
-    s.lab(x,1150,n); s.lab(x,1210,'vss')
-s.text(0,1240,'Summing nodes kept short, A and output runs are longer')
 
 s.head(0,1340,'Summing-node capacitor for the 1 MHz modes')
 s.cap(0,1460,'CSA','wsp','wsn','20.00')
