@@ -38,20 +38,26 @@ test: all test-seq flow-test logic-test model-test
 	python3 tests/butter3_fit_test.py
 	python3 tests/counts_test.py
 	python3 tests/merge_fingers_test.py
+	python3 tests/coupling_test.py
+	$(MAKE) --no-print-directory coupling
 
 # The views run holds cf_seq as transistor cells for 14 minutes on one core,
-# so it starts first on a core of its own. The op-amp's short configuration
-# runs beside it, and the macro's configuration takes the other cores.
+# so it starts first on a core of its own. The leaves' short configurations
+# run one after another beside it, and the macro's configuration takes the
+# other cores.
 CORES := $(shell nproc)
 MAIN_CORES := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )))
+LEAF_CONFIGS := $(LEAVES:%=signoff/%.toml)
 signoff: all
 	mkdir -p build
 	signoff run signoff/cf_views.toml -j 1 > build/cf_views.signoff.log 2>&1 & views=$$!; \
-	signoff run signoff/cf_opamp.toml -j 1 > build/cf_opamp.signoff.log 2>&1 & opamp=$$!; \
+	( status=0; for config in $(LEAF_CONFIGS); do \
+	    signoff run $$config -j 1 > build/$$(basename $$config .toml).signoff.log 2>&1 || status=1; \
+	  done; exit $$status ) & leaves=$$!; \
 	status=0; \
 	signoff run $(CONFIG) -j $(MAIN_CORES) || status=1; \
-	wait $$opamp || status=1; \
-	cat build/cf_opamp.signoff.log; \
+	wait $$leaves || status=1; \
+	for config in $(LEAF_CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	wait $$views || status=1; \
 	cat build/cf_views.signoff.log; \
 	exit $$status
@@ -106,33 +112,40 @@ mode-change: all
 	scripts/crossing.sh benches/rewake.sp ss:wcs:1.14:-20
 	scripts/crossing.sh benches/sleep_after_wake.sp ff:bcs:1.26:85
 
-# kit rules LU.b and wide-metal spacing on the op-amp layout
+# kit rules LU.b and wide-metal spacing on every drawn leaf
 .PHONY: rules
-rules: build/layout/cf_opamp.gds
-	$(PYTHON_EXE) scripts/kit_rules.py build/layout/cf_opamp.gds cf_opamp
+rules: $(LEAVES:%=build/layout/%.gds)
+	for leaf in $(LEAVES); do \
+	  $(PYTHON_EXE) scripts/kit_rules.py build/layout/$$leaf.gds $$leaf || exit 1; \
+	done
 
-# op-amp layout: Magic draws the core, sources the bias cell and writes the GDS
-.PHONY: layout layout-plot extract
+# Each leaf is one Magic script that writes build/layout/LEAF.gds. The
+# op-amp's core script sources its bias cell.
+.PHONY: layout layout-plot extract coupling
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/cf_opamp.gds
+PASSIVE := cf_rcnet cf_c1bank cf_c2bank cf_order
+layout: $(LEAVES:%=build/layout/%.gds)
 
-# passive leaves, one script each
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -f $@
 	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	test -s $@
 
-build/layout/cf_opamp.gds: layout/cf_opamp.tcl layout/cf_opamp_bias.tcl layout/draw.tcl
-	rm -f $@
-	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/cf_opamp.tcl </dev/null
-	test -s $@
+build/layout/cf_opamp.gds: layout/cf_opamp_bias.tcl
 
-# extracted op-amp with its fingers merged, which the macro benches simulate
-extract: build/extracted/cf_opamp_merged.spice
+# extracted leaves; the op-amp's fingers are merged for the macro benches
+extract: build/extracted/cf_opamp_merged.spice $(PASSIVE:%=build/extracted/%.spice)
 
 build/extracted/cf_opamp_merged.spice: build/layout/cf_opamp.gds build/netlist/cf_opamp.spice scripts/merge_fingers.py
 	signoff extract signoff/cf_opamp.toml cf_opamp
 	python3 scripts/merge_fingers.py build/extracted/cf_opamp.spice $@
+
+$(PASSIVE:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice
+	signoff extract signoff/$*.toml $*
+
+# twin nets of the network, each coupling within 0.5 fF or 10% of its twin's
+coupling: build/extracted/cf_rcnet.spice
+	python3 scripts/coupling.py $< inp:inn ap:an mp:mn sump:sumn outp:outn
 
 layout-plot: doc/cf_opamp_layout.png
 
