@@ -39,6 +39,7 @@ test: all test-seq flow-test logic-test model-test
 	python3 tests/counts_test.py
 	python3 tests/merge_fingers_test.py
 	python3 tests/coupling_test.py
+	python3 tests/ground_couplings_test.py
 	$(MAKE) --no-print-directory coupling
 
 # The views run holds cf_seq as transistor cells for 14 minutes on one core,
@@ -105,7 +106,11 @@ crossings: all
 	for run in tt tt_bw_0_order_1 tt_bw_1_order_0 tt_bw_1_order_1; do \
 	  RUN=$$run scripts/crossing.sh stability $(CROSS_COLD) $(CROSS_HOT) $(CROSS_FAST_WCS) $(CROSS_SLOW_HOT) || exit 1; \
 	done
+	for run in tt_temp_27 tt_bw_0_order_1_temp_27 tt_bw_1_order_0_temp_27 tt_bw_1_order_1_temp_27; do \
+	  RUN=$$run scripts/crossing.sh cutoff $(CROSS_COLD) $(CROSS_HOT) $(CROSS_FAST_WCS) $(CROSS_SLOW_HOT) || exit 1; \
+	done
 	signoff sim $(CONFIG) stability --corner fast --samples 8
+	signoff sim $(CONFIG) stability --corner fast --samples 8 --at bw=1 --out build/signoff/cruisefilter.sim.stability_bw
 
 # second wake after a short sleep at slow, sleep current after a wake at fast
 mode-change: all
@@ -134,14 +139,21 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 build/layout/cf_opamp.gds: layout/cf_opamp_bias.tcl
 
 # extracted leaves; the op-amp's fingers are merged for the macro benches
-extract: build/extracted/cf_opamp_merged.spice $(PASSIVE:%=build/extracted/%.spice)
+extract: build/extracted/cf_opamp_merged.spice $(PASSIVE:%=build/extracted/%.spice) build/extracted/cf_rcnet_grounded.spice
 
 build/extracted/cf_opamp_merged.spice: build/layout/cf_opamp.gds build/netlist/cf_opamp.spice scripts/merge_fingers.py
 	signoff extract signoff/cf_opamp.toml cf_opamp
 	python3 scripts/merge_fingers.py build/extracted/cf_opamp.spice $@
 
 $(PASSIVE:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice
-	signoff extract signoff/$*.toml $*
+	signoff extract signoff/$*.toml $* $(EXTRACT_FLAGS)
+
+build/extracted/cf_rcnet.spice: EXTRACT_FLAGS := -D grounded=
+
+# The network's couplings between inner nets, which make Sparse's matrix
+# factors about 30 times slower, are moved to ground at both ends.
+build/extracted/cf_rcnet_grounded.spice: build/extracted/cf_rcnet.spice scripts/ground_couplings.py
+	python3 scripts/ground_couplings.py $< $@
 
 # twin nets of the network, each coupling within 0.5 fF or 10% of its twin's
 coupling: build/extracted/cf_rcnet.spice

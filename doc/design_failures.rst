@@ -441,3 +441,29 @@ point with the outputs at 1.14 V fell back to its transient form, which
 drops the .ic, so the run started at the settled state and the measurement
 found no recovery. A bench switch now holds the outputs at the rail through
 the operating point and releases them at 1 ns. Recovery at slow is 0.215 us.
+
+Extracted network too slow for Sparse
+-------------------------------------
+
+With cf_rcnet drawn and extracted (268 rppd segments with the dummies and
+3,590 capacitors), one cutoff run at tt took about 2 minutes instead of 6 s,
+and the noise runs as long. ngspice's report put 25 of the 28 s of the first
+trim analysis in Sparse's matrix factors (3,545 equations). The same deck
+with KLU took 0.8 s, and with the network's schematic (the same segments,
+no extracted capacitance) 0.9 s. KLU cannot run a noise analysis in ngspice
+45, and ``option sparse`` inside a run does not switch back, so the noise
+benches cannot use it.
+
+The couplings are the cause. With every coupling of the network moved to
+ground the factors took 0.23 s, with only those between two inner nets moved
+10.5 s, and with only those between two ports (and to vss) kept 0.23 s. The
+macro benches now simulate a netlist in which each coupling between two nets
+that are not both ports of cf_rcnet is split into two capacitors to vss of
+the same value (``scripts/ground_couplings.py``, ``make extract``). It holds
+all of Magic's capacitance: 983 fF stays where Magic put it and 576 fF is
+moved to vss. Against the whole extraction run with KLU, the moved couplings
+change the cutoff by 0.03 to 0.27% and pm_dm by less than 0.1 degree at tt
+and fast in every response, and raise pm_cm by up to 2.1 degrees (64.4
+against 66.5 degrees in the 2 MHz third-order response at fast), which the
+rows hold with more than 12 degrees to spare. The coupling table of the
+network is read from Magic's netlist before any coupling is moved.
