@@ -42,15 +42,19 @@ keeps low with a wide PMOS input pair and long NMOS loads.
 
 ## Results
 
-The op-amp is drawn and extracted, and every filter and macro bench
-simulates its extracted netlist (capacitance only, fingers merged as in the
-schematic, `make extract`). cf_seq is routed by the kit's stock OpenROAD
+Every analog leaf is drawn, and every filter and macro bench simulates the
+extracted netlists of all five (capacitance only, `make extract`): the
+op-amp with its fingers merged as in the schematic, the network with its
+couplings between inner nets moved to ground at both ends (Sparse factors
+the whole extraction about 30 times slower, see the design failures), and
+the trim banks and cf_order as Magic writes them. cf_seq is routed by the kit's stock OpenROAD
 flow. The macro benches of the filter's behaviour (wake, wake_bw, function)
 co-simulate cf_seq's RTL in Verilator through ngspice's d_cosim, while idle
 and active simulate the routed netlist as kit transistor cells, since their
 figure is the cells' own current. One wake in `signoff/cf_views.toml` runs
-both views side by side. The network, the trim banks and the order
-capacitors are still schematic. The figures come from `signoff run` of
+both views side by side. The wiring between the leaves is still the
+estimate in spice/cf_filter.spice, because the core is not assembled yet.
+The figures come from `signoff run` of
 `signoff/cruisefilter.toml` on this commit, as CI runs it. Each bench at each
 corner first runs the trim search at 27 C and 1.2 V in the response under
 test. The corners are:
@@ -155,20 +159,20 @@ with the test that covers each case in
 ## Use
 
 ```
-make          # netlists of the xschem leaves, cf_seq synthesised, routed and compiled for co-simulation, the op-amp layout
+make          # netlists of the xschem leaves, cf_seq synthesised, routed and compiled for co-simulation, the leaves' layouts and extractions
 make sim      # the macro at the typical corner in every response, cf_seq co-simulated, logs in build/sim/
-make check    # unit tests, the cf_seq logic tests, the rule check of the layout, and signoff run on every configuration
+make check    # unit tests, the cf_seq logic tests, the rule check of every layout, and signoff run on every configuration
 ```
 
 `make check` is the test command, and `.ci/run` calls it after installing what
-it needs. It builds everything, then runs `signoff run` on three
-configurations side by side, while the unit tests and the rule check run
+it needs. It builds everything, then runs `signoff run` on every
+configuration, three streams side by side, while the unit tests and the rule check run
 beside them:
 
 | Configuration | What it judges | Cores |
 |---|---|---|
 | `signoff/cf_views.toml` | The wake with cf_seq as transistor cells beside its co-simulated RTL, at tt | 1 |
-| `signoff/cf_opamp.toml` | The drawn op-amp alone, with DRC, LVS and its margin on the extracted netlist | 1 |
+| `signoff/cf_opamp.toml`, `cf_rcnet.toml`, `cf_c1bank.toml`, `cf_c2bank.toml`, `cf_order.toml` | Each drawn leaf alone, with DRC, LVS and its row on its extracted netlist (the op-amp's margin, the others' trimmed cutoff), one after another | 1 |
 | `signoff/cruisefilter.toml` | Every row of the specification and the rows of the modes, at five corners | the rest |
 
 The views run is the longest single run (about 14 minutes on a free core),
@@ -193,16 +197,22 @@ checks that a row catches each one:
 | Fault (tests/faults/) | Slip | Caught by |
 |---|---|---|
 | miller_zero_shorted.patch | Miller capacitors wired past their nulling resistors, schematic and layout | pm_dm |
-| r3_copied_from_r2.patch | R3's strings drawn with R2's length, twice their value, which moves the model's R3 and cutoff | cutoff |
+| segment_width_halved.patch | The network's segments entered 1 um wide in its schematic generator and layout alike, so LVS matches and every resistor doubles | cutoff |
 | order_pin_on_bw.patch | cf_order's order pin wired to bw in cf_filter, so the order capacitors follow the bandwidth pin | stopband_order |
 | miller_riser_too_long.patch | The Metal2 riser of each Miller capacitor drawn on past its nulling resistor, which shorts the resistor in the layout alone | LVS of cf_opamp |
 | ready_at_release.patch | ready taken from the release count of cf_seq, 40 cycles early | logic |
+| rcnet_r3_switch_wrong_end.patch | The R3B switch drops taken from the pad where R3A ends, so MR3 shorts R3A and R3B's switch end is open | LVS of cf_rcnet |
+| c1bank_switch_on_wrong_bit.patch | One bit-2 unit of cf_c1bank entered as bit 1, so its switch takes its gate from t1 | LVS of cf_c1bank |
+| c2bank_unit_on_wrong_plate.patch | One bit-1 unit of cf_c2bank entered as bit 2, so its top plate lands on bit 2's plate line | LVS of cf_c2bank |
+| order_unit_on_wrong_bit.patch | The switches and holds of bit 1 of C3's bank drawn on bit 0's decoded lines | LVS of cf_order |
 
 | Target | What it does |
 |---|---|
-| `make layout` | Draws cf_opamp in Magic and writes build/layout/cf_opamp.gds |
+| `make layout` | Draws every leaf in Magic (layout/LEAF.tcl, which source layout/draw.tcl) and writes build/layout/LEAF.gds |
+| `make extract` | Extracts every leaf, merges the op-amp's fingers, and moves the network's inner couplings to ground |
+| `make coupling` | Prints the coupling table of the network's twin nets from Magic's netlist, each within 0.5 fF or 10% of its twin's |
 | `make layout-plot` | Redraws doc/cf_opamp_layout.png from the GDS |
-| `make rules` | Measures LU.b and the wide-metal spacing rules on the op-amp GDS |
+| `make rules` | Measures LU.b and the wide-metal spacing rules on every leaf's GDS |
 | `make sleep-branches` | cf_opamp asleep at the fast corner, branch by branch from vdd (schematic op-amp) |
 | `make flow` | Places and routes cf_seq with the stock OpenROAD flow, and writes its routed netlist in SPICE |
 | `make noise-split` | Output noise at tt in each response, device by device (extracted op-amp) |
@@ -236,12 +246,12 @@ is signed off. A run that ends SIGNOFF OPEN has every failing item on
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf schematics: cf_opamp, cf_rcnet, cf_c1bank, cf_c2bank, cf_order. cf_rcnet and cf_order are typed out by the scripts beside them (xschem/cf_rcnet.py, xschem/cf_order.py, with scripts/xschem_text.py), which are edited in their place |
-| layout/ | Magic scripts of the op-amp: the core and top (cf_opamp.tcl), the bias and CMFB cell (cf_opamp_bias.tcl) |
+| layout/ | Magic scripts, one a leaf: the op-amp's core and top (cf_opamp.tcl) with its bias and CMFB cell (cf_opamp_bias.tcl), cf_rcnet, cf_c1bank, cf_c2bank, cf_order, and the drawing helpers they share (draw.tcl) |
 | spice/ | cf_filter and cruisefilter, the levels above the leaves |
 | rtl/, syn/, flow/ | cf_seq, its synthesis to kit cells, and its stock-flow configuration |
 | model/ | The real-number model of the filter and its testbenches |
 | benches/ | ngspice decks of every row, the shared parts in benches/inc (the co-simulated macro in cruisefilter_cosim.inc), the command benches (model, logic, reset, flow), and cf_seq's wrapper for co-simulation in benches/logic |
 | signoff/ | The configurations, the cells they share (cells.toml), the locked specification tables, the pending list |
 | tests/ | Known-answer tests of the measurements and benches, the cf_seq test, planted faults |
-| scripts/ | Netlisting, the noise split, the response fits of both orders, the kit rule check, the crossing runs, `make sim` |
+| scripts/ | Netlisting, the noise split, the response fits of both orders, the kit rule check, the coupling table, the grounded network netlist, the crossing runs, `make sim` |
 | doc/ | Datasheet, design review, design failures, recorded runs |
