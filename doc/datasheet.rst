@@ -13,9 +13,10 @@ filter from power-down in 1.34 to 2.24 us, depending on the response. The
 main figure is the integrated output noise over the channel.
 
 Every figure here names the bench of ``signoff/cruisefilter.toml`` that made
-it and its view: the extracted op-amp or its schematic, the real-number
-model, or cf_seq as RTL, synthesised or routed netlist. The network, the
-trim banks and the order capacitors are schematic in every run. The wake and
+it and its view: the extracted leaves or a schematic, the real-number
+model, or cf_seq as RTL, synthesised or routed netlist. Every filter and
+macro run simulates all five analog leaves as drawn and extracted, with the
+wiring between them still estimated in spice/cf_filter.spice. The wake and
 function benches co-simulate cf_seq's RTL, and the idle and active benches
 simulate its routed netlist as transistors. The runs
 are ``signoff sim signoff/cruisefilter.toml BENCH --corner CORNER`` of each
@@ -92,13 +93,15 @@ output, R3 from A to the summing node, C1 at A and C2 from the summing node to
 the opposite output. The gain is R2/R1 and w0^2 = 1/(R2 R3 C1 C2). The cmref
 divider (100 kohm per side from the input pins) loads the 1 kohm source by
 1%, so with an ideal op-amp C1/C2 would be 4.02 rather than 4, with R3/R2 at
-0.497. The op-amp's finite GBW adds phase in the loop and lifts Q from 0.707
+0.5. The op-amp's finite GBW adds phase in the loop and lifts Q from 0.707
 to 0.735, so C1/C2 is drawn at 3.63 (18.26 pF against 5.03 pF per side at
 nominal). Q goes as the square root of C1/C2, and the product C1 C2 was set
 so that code 3 lands on 2.0 MHz at tt. R1 is tapped at node M, about 40% of
 the way from the input, where the third-order capacitor C3 hangs.
 
-Every resistor is two parallel rppd strings, 2 um wide. bw cuts one string
+Every resistor is two parallel strings of equal rppd segments (6.97 um long,
+2 um wide, 0.938 kohm at tt), so every ratio of the section is a ratio of
+counts. bw cuts one string
 of each with an NMOS switch where the swing is least: at node A for R1 and
 R2, at the summing node for R3. The second R1 string has its own tap, joined
 to M by a switch of 0.1% of the string, because M carries about half the
@@ -109,25 +112,34 @@ R1a string is 2 R1a plus the source rather than 2 R1a.
    :header-rows: 1
 
    * - Element
-     - Strings (rppd, 2 um wide)
+     - Strings (segments)
      - 2 MHz
      - 1 MHz
    * - R1a, input to M
-     - 9.19 kohm and 7.40 kohm
-     - 4.10 kohm
-     - 9.19 kohm
+     - 10 and 8
+     - 4.17 kohm
+     - 9.38 kohm
    * - R1b, M to A
-     - 12.10 kohm twice
-     - 6.05 kohm
-     - 12.10 kohm
+     - 13 twice
+     - 6.10 kohm
+     - 12.20 kohm
    * - R2
-     - 22.5 kohm twice
-     - 11.25 kohm
+     - 24 twice
+     - 11.26 kohm
      - 22.5 kohm
    * - R3
-     - 11.2 kohm twice
-     - 5.60 kohm
-     - 11.2 kohm
+     - 12 twice
+     - 5.63 kohm
+     - 11.26 kohm
+
+The counts were chosen together for the gain (R1 with the source equals R2
+within 0.02% in the 2 MHz modes and 0.2% in the 1 MHz modes), the tap at M
+(45.8% of R1 with the source, against 45.7% before the strings were cut into
+segments) and the product R2 R3, which moved by less than 0.1%. Each segment
+carries two contact resistances (35 ohm of its 0.938 kohm at tt, with a TC1
+of -950 ppm/K against the body's +170), so the trimmed cutoff now moves by
+about -1.4% from -20 to 85 C instead of -1.8%. The CM sense divider is 8
+segments of 24.34 um at 0.5 um width on each side.
 
 The string switches are LV NMOS of 0.25 um length in 10 um fingers, sized at
 ss, 1.14 V and -20 C, where they have about 0.2 V of overdrive: 160 um at M
@@ -370,12 +382,81 @@ bounding box is 208 x 175.4 um (36,483 um2).
 
 .. image:: cf_opamp_layout.png
 
+The passive leaves are drawn by one short script each (``layout/cf_rcnet.tcl``,
+``cf_c1bank.tcl``, ``cf_c2bank.tcl``, ``cf_order.tcl``), which share the
+drawing helpers of ``layout/draw.tcl`` with the op-amp. Each ends SIGNOFF
+PASS in its own configuration, with zero DRC errors in the kit's deck, an
+LVS match and the trimmed cutoff of the default response on its extracted
+netlist at tt, slow and fast.
+
+In cf_rcnet the resistor segments of both halves alternate column by column
+(P on even columns, N on odd) in five rows of 50 columns, with a vss dummy
+column at each end of every row and the spare slots tied to vss. From south
+to north the rows hold R3A and R3B (broken in the middle, where the summing
+nodes and the R3 switch ends drop to the switches below), R2A, R2B, R1A1 with
+R1B1, and R1A2 with R1B2. At each column boundary one half joins on a raised
+Metal2 level and the other on Metal3 over the pads, and the two take turns,
+so each half gets half of each kind. Each bw switch sits beside the end of
+its string, and the CM sense divider is its own interleaved pair of 8 + 8
+segments with two dummies. The full and wide lines run in Metal1 under a vss
+Metal2 shield for their whole length. C1A and C1B lie over the resistor rows,
+C2P and C2N over the switch band, mirrored about the summing-node lines,
+with their bottom plates (Metal5) on the outputs.
+
+cf_c1bank is a 4 x 4 checkerboard of 28.08 um units (7 on ap, 7 on an and 2
+vss dummies), the an side the mirror of the ap side, with bit 2 on the
+diagonals and bit 1 point-symmetric about the centre, so both share the
+array's centre. A single unit cannot sit at the centre of a 4 x 4 array, so
+bit 0 of each side is one unit off it. cf_c2bank is a 3 x 3 array of 10.95
+um units with bit 2 at the corners, bit 1 at the left and right middles,
+bit 0 at the centre and two vss dummies. cf_order holds C3 with its bank
+(2 x 4 units, bits 1 and 2 about the centre, bit 0 half a pitch off it), C1's
+addition with its bank (3 x 3) and C2's second-order parts with their banks
+(rows ordered 2 1 2 0 2 1 2, an exact common centre). Every unit has its
+switches under or beside it, every dummy MIM has both plates on vss, and a
+narrow dummy MIM strip, one unit gap away, rings each bank (on the east and
+west sides only in cf_order), so an outer unit sees the same edge as an
+inner one. The trim and mode lines run beside vss lines or under vss where
+they pass a signal net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size, um
+     - Area, um2
+     - MIM, um2
+   * - cf_rcnet
+     - 178.0 x 93.15
+     - 16,581
+     - 8,898
+   * - cf_c1bank
+     - 127.72 x 126.52
+     - 16,159
+     - 13,589
+   * - cf_c2bank (two in the core)
+     - 47.65 x 45.25
+     - 2,156
+     - 1,407
+   * - cf_order
+     - 170.81 x 165.61
+     - 28,288
+     - 22,505
+
+The MIM column includes the dummies. The passive leaves take 65,340 um2 in
+all, with both cf_c2bank. With the op-amp's 25,000 um2 budget and cf_seq's
+8,900 um2 that leaves 20,760 um2 of the 0.12 mm2 floorplan for the wiring
+channels and the supply straps between the leaves.
+
 Results
 -------
 
-The op-amp in these figures is the extracted layout (capacitance only, its
-fingers merged into the schematic's devices by ``make extract``), and the
-network, the trim banks and the order capacitors are schematic. The wake
+Every leaf in these figures is its extracted layout (capacitance only, ``make
+extract``): the op-amp with its fingers merged into the schematic's devices,
+the network with its couplings between inner nets moved to ground at both
+ends (see the design failures), and the trim banks and cf_order as Magic
+writes them. The wiring between the leaves is the estimate in
+spice/cf_filter.spice until the core is assembled. The wake
 and function benches co-simulate cf_seq's RTL, and the idle and active
 benches simulate its routed netlist as kit transistor cells. Each figure
 comes from ``signoff run signoff/cruisefilter.toml`` on this commit, the run
@@ -962,8 +1043,7 @@ Area
 The drawn op-amp is 208 x 175.4 um (36,483 um2), from its GDS
 (``make layout``). cf_seq is routed in a 94.08 um square (8,851 um2) by the
 stock flow, whose power grid sets that size rather than its cells. The
-network, the trim banks and the order capacitors are not drawn yet. Their
-MIM capacitors alone cover about 42,600 um2 from the schematics' sizes
-(cf_rcnet 8,900 with the 800 um2 of CS, cf_c1bank 11,040, both cf_c2bank
-1,680, cf_order 20,990).
-This is an estimate from the schematics, not a drawn figure.
+passive leaves, from their GDS, cover 65,340 um2 with both cf_c2bank (the
+table in the layout section). The sum of the drawn blocks is 110,674 um2,
+before the core is assembled and the op-amp is redrawn to its 25,000 um2
+budget.
