@@ -243,7 +243,7 @@ than 0.01%. The lower loop bandwidth lifts Q by 0.5%, which the smaller C1
 addition above takes back. We chose this over more Miller capacitance or a
 lower first-stage current in the 1 MHz modes, because either would need a
 switch and a bias change inside the drawn op-amp, and with them a new layout
-and extraction, while the network is still a schematic leaf. CS costs about
+and extraction, while the network was still a schematic leaf. CS costs about
 800 um2 of MIM and no current.
 
 order makes the section 1/((1 + s/wc)(1 + s/wc + (s/wc)^2)). C3 at M with the
