@@ -200,7 +200,11 @@ for {set row 0} {$row < [llength $rows] / 2} {incr row} {
 # ------------------------------------------------------------------
 # string ends and taps
 # Ends at the row ends leave west or east, those at the break in the R3 row
-# drop south, and the M taps rise to Metal4.
+# drop south, and the M taps rise to Metal4. The taps of mp and mn2 move
+# along their Metal3 joins into the gap between the C1 plates, so that the
+# lines crossing the gap do not pass under the other half's plate.
+set tap_at(mp) 77.5
+set tap_at(mn2) 76.8
 for {set row 0} {$row < [llength $rows] / 2} {incr row} {
     set flip $row_flip($row)
     foreach node $row_nodes($row) {
@@ -214,6 +218,12 @@ for {set row 0} {$row < [llength $rows] / 2} {incr row} {
             } elseif {$joined && !$last} {
                 set kind [expr {(($boundary / 2) % 2 + $offset) % 2}]
                 set x [expr {([column_x [expr {2 * $boundary - 2 + $offset}]] + [column_x [expr {2 * $boundary + $offset}]]) / 2.0}]
+                if {[info exists tap_at($net)]} {
+                    set x_join [expr {$x < $tap_at($net) ? $x + 1.35 + [geo bar_end] : $x - 1.35 - [geo bar_end]}]
+                    set x $tap_at($net)
+                    lassign [pad_level $row $side] y1 y2
+                    rect metal3 [expr {min($x - 0.3, $x_join)}] $y1 [expr {max($x + 0.3, $x_join)}] $y2
+                }
                 set yc [join_tap $x $row $side $kind]
                 lappend taps($net) [list $x $yc]
             } elseif {$boundary == $row_slots($row) - [llength $row_spares($row)]} {
@@ -426,24 +436,35 @@ proc bar {index x1 x2} {
     rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     return [list [expr {$y - 0.25}] [expr {$y + 0.25}]]
 }
-proc tap_line {net y_to} {
+# A tap line jogs along its row to x_line and then runs north in Metal4.
+proc tap_line {net x_line y_to} {
     global taps
     lassign [lindex $taps($net) 0] x y
-    rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $y_to
-    return $x
+    rect metal4 [expr {min($x, $x_line) - 0.3}] [expr {$y - 0.15}] [expr {max($x, $x_line) + 0.3}] [expr {$y + 0.15}]
+    rect metal4 [expr {$x_line - 0.3}] [expr {$y - 0.15}] [expr {$x_line + 0.3}] $y_to
+    return $x_line
 }
 
-set mr1m(p) [switch_nmos 68.5 $y_north 16]
-set mr1m(n) [switch_nmos 80.5 $y_north 16]
+# The M switches and their bars are mirrored about the gap between the C1
+# plates. mp and mp2 run north under C1A and mn and mn2 under C1B, so each
+# tap line sees its own half's plate over the same length as its twin.
+set x_gap 77.18
+set mr1m(p) [switch_nmos [expr {$x_gap - 6.0}] $y_north 16]
+set mr1m(n) [switch_nmos [expr {$x_gap + 6.0}] $y_north 16]
+set x_bar_west [expr {[lindex $mr1m(p) 0] - 0.16}]
+set x_bar_east [expr {[lindex $mr1m(n) end] + 0.16}]
+set x_line(mp) 71.85
+set x_line(mn) 85.2
+set x_line(mp2) 70.5
+set x_line(mn2) [expr {2 * $x_gap - $x_line(mp)}]
 set y_top 93.15
-# Each bar spans both M switches, so each tap line crosses the same bars as its twin.
 foreach net {mp mn mp2 mn2} index {0 1 2 3} half {p n p n} first {0 0 1 1} {
-    set x [tap_line $net [expr {$index < 2 ? $y_top : [lindex $bar_y $index] + 0.25}]]
-    strip_cuts $mr1m($half) $first {*}[bar $index 63.3 85.7]
+    set x [tap_line $net $x_line($net) [expr {$index < 2 ? $y_top : [lindex $bar_y $index] + 0.25}]]
+    strip_cuts $mr1m($half) $first {*}[bar $index $x_bar_west $x_bar_east]
     cut via3 $x [lindex $bar_y $index]
 }
 foreach net {mp mn} {
-    set x [lindex $taps($net) 0 0]
+    set x $x_line($net)
     port_label $net metal4 [expr {$x - 0.3}] [expr {$y_top - 0.5}] [expr {$x + 0.3}] $y_top
 }
 
@@ -483,13 +504,14 @@ foreach net {ap an} {
     }
 }
 
-# The outputs drop to the south edge, outn under CSA and outp under CSB.
+# The outputs drop to the south edge through the gap between CSA and CSB,
+# mirrored about its centre.
 # outn branches west to the C2 plates over row 0, and outp above the top of
 # outn's drop, so that the two do not cross.
 set out_line(outn) {25.7 26.3}
 set out_line(outp) {39.5 40.1}
-set x_out(outn) 155.0
-set x_out(outp) 157.2
+set x_out(outn) 155.55
+set x_out(outp) 156.65
 set x_out_end 48.5
 foreach net {outn outp} {
     set x $x_out($net)
@@ -543,7 +565,10 @@ set x_full_west 13.4
 set x_full_east 169.6
 rect metal1 [expr {$x_full_west - 0.2}] [lindex $y_full 0] $x_full_east [lindex $y_full 1]
 rect metal2 [expr {$x_full_west - 0.5}] [lindex $shield_full 0] [expr {$x_full_east + 0.5}] [lindex $shield_full 1]
-rect metal3 [expr {$x_cmref - 0.15}] [lindex $y_cmref 0] 120.0 [lindex $y_cmref 1]
+# cmref runs under the whole of both C2 plates, so that outp and outn load it alike
+set x_c2_west 49.3
+set x_c2_east 132.2
+rect metal3 [expr {$x_cmref - 0.15}] [lindex $y_cmref 0] $x_c2_east [lindex $y_cmref 1]
 
 # MR3 gates
 foreach half {p n} {
@@ -552,6 +577,8 @@ foreach half {p n} {
 }
 
 # summing-node switches, CS plates on the outer strips
+# The ws lines start at the west edge of C2P, since they must pass under
+# all of C2N on their way east.
 set ms(p) [switch_nmos 83.5 14.0 1 2]
 set ms(n) [switch_nmos 103.4 10.0 1 2]
 strip_cuts $ms(p) 1 13.75 14.25
@@ -561,7 +588,7 @@ foreach half {p n} outer {0 1} yc {14.0 10.0} {
     lassign $y_ws($half) y1 y2
     rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $yc
     rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
-    rect metal3 [expr {[lindex $ms(p) 0] - 0.3}] $y1 150.0 $y2
+    rect metal3 $x_c2_west $y1 150.0 $y2
     set xg [expr {([lindex $ms($half) 0] + [lindex $ms($half) 1]) / 2.0}]
     rect metal1 [expr {$xg - 0.2}] [expr {$yc + 1.115}] [expr {$xg + 0.2}] [lindex $y_wide 1]
 }
@@ -771,12 +798,12 @@ set cs 20.0
 plate $cs 145.0 11.6
 plate $cs 167.2 11.6
 lassign $y_ws(p) y1 y2
-rect metal3 145.0 $y1 159.8 $y2
+rect metal3 145.0 $y1 162.5 $y2
 lassign $y_ws(n) y1 y2
 rect metal3 149.7 $y1 170.8 $y2
 stack 150.0 [expr {([lindex $y_ws(n) 0] + [lindex $y_ws(n) 1]) / 2.0}] 3 5
-stack 159.5 [expr {([lindex $y_ws(p) 0] + [lindex $y_ws(p) 1]) / 2.0}] 3 5
-foreach net {p n} x {145.0 170.5} {
+stack 162.2 [expr {([lindex $y_ws(p) 0] + [lindex $y_ws(p) 1]) / 2.0}] 3 5
+foreach net {p n} x {145.0 167.2} {
     set y [expr {([lindex $y_ws($net) 0] + [lindex $y_ws($net) 1]) / 2.0}]
     stack $x $y 3 4
     rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] 22.85
