@@ -343,9 +343,19 @@ strip_cuts $mr2(p) 1 $y1 $y2
 lassign [exit_span an west 1] y1 y2
 rect metal3 16.6 $y1 [column_x -1] $y2
 strip_cuts $mr2(n) 0 $y1 $y2
+# r2endn leaves its track beside an at once and reaches MR2N in Metal4
+# over a bar of its own, so that the n bars do not run side by side.
 lassign [exit_span r2endn west 2] y1 y2
-rect metal3 16.6 $y1 [column_x -1] $y2
-strip_cuts $mr2(n) 1 $y1 $y2
+set x_hop 26.2
+set y_r2endn_bar {40.35 40.65}
+rect metal3 [expr {$x_hop - 0.3}] $y1 [column_x -1] $y2
+stack $x_hop [expr {($y1 + $y2) / 2.0}] 3 4
+lassign $y_r2endn_bar b1 b2
+rect metal4 [expr {$x_hop - 0.3}] $y1 [expr {$x_hop + 0.3}] [expr {$b2 + 0.15}]
+rect metal4 17.5 [expr {$b1 - 0.15}] [expr {$x_hop + 0.3}] [expr {$b2 + 0.15}]
+rect metal3 16.6 $b1 19.0 $b2
+cut via3 17.8 [expr {($b1 + $b2) / 2.0}]
+strip_cuts $mr2(n) 1 $b1 $b2
 rect metal1 16.7 [expr {$y_mr2 + 5.14}] 22.3 [expr {$y_mr2 + 5.44}]
 rect metal1 13.2 [expr {$y_mr2 - 5.44}] 22.3 [expr {$y_mr2 - 5.14}]
 
@@ -504,14 +514,13 @@ foreach net {ap an} {
     }
 }
 
-# The outputs drop to the south edge through the gap between CSA and CSB,
-# mirrored about its centre.
-# outn branches west to the C2 plates over row 0, and outp above the top of
-# outn's drop, so that the two do not cross.
-set out_line(outn) {25.7 26.3}
-set out_line(outp) {39.5 40.1}
-set x_out(outn) 155.55
-set x_out(outp) 156.65
+# The outputs drop to the south edge east of CSB, clear of its plates.
+# Both returns run over row 1, well away from the C1 and CS plates. outp's
+# return passes under outn's drop in Metal3.
+set out_line(outn) {30.7 31.3}
+set out_line(outp) {35.3 35.9}
+set x_out(outn) 159.9
+set x_out(outp) 161.0
 set x_out_end 48.5
 foreach net {outn outp} {
     set x $x_out($net)
@@ -522,75 +531,120 @@ foreach net {outn outp} {
         set y_top [expr {max($y_top, $y2)}]
     }
     rect metal4 [expr {$x - 0.3}] 0.0 [expr {$x + 0.3}] $y_top
-    lassign $out_line($net) y1 y2
-    rect metal4 $x_out_end $y1 [expr {$x + 0.3}] $y2
     port_label $net metal4 [expr {$x - 0.3}] 0.0 [expr {$x + 0.3}] 0.5
 }
+lassign $out_line(outn) y1 y2
+rect metal4 $x_out_end $y1 [expr {$x_out(outn) + 0.3}] $y2
+lassign $out_line(outp) y1 y2
+set x_bridge [expr {$x_out(outn) - 0.9}]
+rect metal4 $x_out_end $y1 [expr {$x_bridge + 0.3}] $y2
+rect metal3 [expr {$x_bridge - 0.3}] $y1 [expr {$x_out(outp) + 0.3}] $y2
+cut via3 $x_bridge [expr {($y1 + $y2) / 2.0}]
+cut via3 $x_out(outp) [expr {($y1 + $y2) / 2.0}]
 
 # ------------------------------------------------------------------
 # south: R3 switches under the break of the R3 row, summing-node switches
-# Metal3 bars from the top: sump, r3endp, sumn, r3endn
+# The band is mirrored about the gap between the C2 plates, so each half's
+# switches, bars and r3end line sit under its own plate. Both r3end pads
+# lie east of the gap, so r3endp crosses west in Metal3 just below the
+# pads and drops at the mirror of r3endn's drop.
+set x_c2_gap 90.75
 set y_mr3 11.0
-set mr3(p) [switch_nmos 89.0 $y_mr3 6]
-set mr3(n) [switch_nmos 97.9 $y_mr3 6]
-set y_drop 18.6
-set sum_bar(sump) {13.75 14.25 83.6 95.05 0}
-set sum_bar(r3endp) {11.75 12.25 86.98 95.1 1}
-set sum_bar(sumn) {9.75 10.25 91.8 103.25 0}
-set sum_bar(r3endn) {7.75 8.25 95.88 99.92 1}
-foreach net {sump r3endp sumn r3endn} half {p p n n} {
+set mr3(p) [switch_nmos [expr {$x_c2_gap - 5.15}] $y_mr3 6]
+set mr3(n) [switch_nmos [expr {$x_c2_gap + 5.15}] $y_mr3 6]
+set y_ms 14.0
+set ms(p) [switch_nmos [expr {$x_c2_gap - 10.25}] $y_ms 1 2]
+set ms(n) [switch_nmos [expr {$x_c2_gap + 10.25}] $y_ms 1 2]
+set y_sum_bar [list [expr {$y_ms - 0.25}] [expr {$y_ms + 0.25}]]
+set y_r3end_bar {7.75 8.25}
+set y_cross 18.6
+set y_drop 19.4
+
+# sum drops to the south edge, bars from the MS switch to the drop
+lassign $y_sum_bar b1 b2
+foreach net {sump sumn} half {p n} inner {1 0} {
     lassign [lindex $drops($net) 0] x y
-    lassign $sum_bar($net) b1 b2 x1 x2 first
     rect metal2 [expr {$x - 0.15}] $y_drop [expr {$x + 0.15}] [expr {$y + 0.1}]
     stack $x $y_drop 2 4
-    rect metal3 $x1 $b1 $x2 $b2
-    strip_cuts $mr3($half) $first $b1 $b2
-    set y_end [expr {[string match sum* $net] ? 0.0 : $b1}]
-    rect metal4 [expr {$x - 0.3}] $y_end [expr {$x + 0.3}] [expr {$y_drop + 0.15}]
+    rect metal4 [expr {$x - 0.3}] 0.0 [expr {$x + 0.3}] [expr {$y_drop + 0.15}]
     cut via3 $x [expr {($b1 + $b2) / 2.0}]
-    if {$y_end == 0.0} {
-        port_label $net metal4 [expr {$x - 0.3}] 0.0 [expr {$x + 0.3}] 0.5
+    set x_ms [lindex $ms($half) $inner]
+    rect metal3 [expr {min($x - 0.3, $x_ms - 0.2)}] $b1 [expr {max($x + 0.3, $x_ms + 0.2)}] $b2
+    strip_cuts $mr3($half) 0 $b1 $b2
+    strip_cuts $ms($half) $inner $b1 $b2
+    port_label $net metal4 [expr {$x - 0.3}] 0.0 [expr {$x + 0.3}] 0.5
+}
+
+# r3end drops to their bars
+lassign [lindex $drops(r3endn) 0] x_r3end(r3endn)
+set x_r3end(r3endp) [expr {2 * $x_c2_gap - $x_r3end(r3endn)}]
+lassign $y_r3end_bar b1 b2
+foreach net {r3endp r3endn} half {p n} {
+    lassign [lindex $drops($net) 0] x y
+    set x_to $x_r3end($net)
+    rect metal2 [expr {$x - 0.15}] [expr {$y_cross - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    if {$x != $x_to} {
+        stack $x $y_cross 2 3
+        rect metal3 [expr {min($x, $x_to) - 0.25}] [expr {$y_cross - 0.15}] [expr {max($x, $x_to) + 0.25}] [expr {$y_cross + 0.15}]
+        stack $x_to $y_cross 3 4
+    } else {
+        stack $x $y_cross 2 4
     }
+    rect metal4 [expr {$x_to - 0.3}] $b1 [expr {$x_to + 0.3}] [expr {$y_cross + 0.15}]
+    cut via3 $x_to [expr {($b1 + $b2) / 2.0}]
+    rect metal3 [expr {min([lindex $mr3($half) 0] - 0.13, $x_to - 0.3)}] $b1 [expr {max([lindex $mr3($half) end] + 0.13, $x_to + 0.3)}] $b2
+    strip_cuts $mr3($half) 1 $b1 $b2
 }
 
 # along the south edge: full in Metal1 under a vss Metal2 shield, then
-# cmref, wsp and wsn in Metal3
+# cmref and the ws lines in Metal3
 set y_full {1.8 2.2}
 set shield_full {1.55 2.45}
 set y_wide {17.3 17.7}
 set shield_wide {17.05 17.95}
 set y_ws(p) {3.9 4.26}
-set y_ws(n) {4.6 4.96}
+set y_ws(n) {3.9 4.26}
+set y_ws_far {4.6 4.96}
 set x_full_west 13.4
 set x_full_east 169.6
 rect metal1 [expr {$x_full_west - 0.2}] [lindex $y_full 0] $x_full_east [lindex $y_full 1]
 rect metal2 [expr {$x_full_west - 0.5}] [lindex $shield_full 0] [expr {$x_full_east + 0.5}] [lindex $shield_full 1]
 # cmref runs under the whole of both C2 plates, so that outp and outn load it alike
-set x_c2_west 49.3
 set x_c2_east 132.2
 rect metal3 [expr {$x_cmref - 0.15}] [lindex $y_cmref 0] $x_c2_east [lindex $y_cmref 1]
 
-# MR3 gates
-foreach half {p n} {
-    set x [expr {[lindex $mr3($half) 0] - 0.13}]
-    rect metal1 $x [lindex $y_full 0] [expr {$x + 0.4}] [expr {$y_mr3 - 5.14}]
-}
+# MR3 gates, at the outer end of each switch
+set x [expr {[lindex $mr3(p) 0] - 0.13}]
+rect metal1 $x [lindex $y_full 0] [expr {$x + 0.4}] [expr {$y_mr3 - 5.14}]
+set x [expr {[lindex $mr3(n) end] + 0.13}]
+rect metal1 [expr {$x - 0.4}] [lindex $y_full 0] $x [expr {$y_mr3 - 5.14}]
 
-# summing-node switches, CS plates on the outer strips
-# The ws lines start at the west edge of C2P, since they must pass under
-# all of C2N on their way east.
-set ms(p) [switch_nmos 83.5 14.0 1 2]
-set ms(n) [switch_nmos 103.4 10.0 1 2]
-strip_cuts $ms(p) 1 13.75 14.25
-strip_cuts $ms(n) 0 9.75 10.25
-foreach half {p n} outer {0 1} yc {14.0 10.0} {
+# ws lines from CSA west of C2P to CSB east of C2N
+# The lines swap tracks in the C2 gap. Under each plate its own half's line
+# runs next to cmref and the other on the outer track, which sees more of
+# the plate above.
+set x_ws_west [expr {$x_c2_gap - 59.55}]
+set x_ws_east [expr {$x_c2_gap + 59.55}]
+set x_swap [expr {$x_c2_gap - 1.35}]
+lassign $y_ws(p) y1 y2
+lassign $y_ws_far y3 y4
+rect metal3 $x_ws_west $y1 [expr {$x_swap - 0.45}] $y2
+rect metal3 $x_ws_west $y3 [expr {$x_swap + 0.15}] $y4
+rect metal3 [expr {$x_swap - 0.15}] $y1 $x_ws_east $y2
+rect metal3 [expr {$x_swap - 0.15}] $y2 [expr {$x_swap + 0.15}] $y3
+rect metal3 [expr {$x_swap + 0.45}] $y3 $x_ws_east $y4
+rect metal2 [expr {$x_swap - 0.75}] $y1 [expr {$x_swap + 0.8}] $y4
+line_to_bar [expr {$x_swap - 0.6}] 0.1 $y1 $y2
+line_to_bar [expr {$x_swap + 0.6}] 0.1 $y3 $y4
+
+# MS plates on the outer strips
+foreach half {p n} outer {0 1} {
     set x [lindex $ms($half) $outer]
     lassign $y_ws($half) y1 y2
-    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $yc
+    rect metal2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y_ms
     rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
-    rect metal3 $x_c2_west $y1 150.0 $y2
     set xg [expr {([lindex $ms($half) 0] + [lindex $ms($half) 1]) / 2.0}]
-    rect metal1 [expr {$xg - 0.2}] [expr {$yc + 1.115}] [expr {$xg + 0.2}] [lindex $y_wide 1]
+    rect metal1 [expr {$xg - 0.2}] [expr {$y_ms + 1.115}] [expr {$xg + 0.2}] [lindex $y_wide 1]
 }
 
 # wide along the north of the band, its shield tied to the west one
@@ -619,11 +673,12 @@ proc full_stub {x y w} {
     rect metal1 [expr {$x - 0.2}] [lindex $y_full 0] [expr {$x + 0.2}] [expr {$y - $w / 2.0 - 0.14}]
 }
 
-# CS plate holds
-small_switch 110.0 7.5 0.3 0.13 [list $y_cmref $y_ws(p)]
-small_switch 113.0 7.5 0.3 0.13 [list $y_cmref $y_ws(n)]
-full_stub 110.0 7.5 0.3
-full_stub 113.0 7.5 0.3
+# CS plate holds, mirrored
+set x_hold 22.25
+small_switch [expr {$x_c2_gap - $x_hold}] 7.5 0.3 0.13 [list $y_cmref $y_ws(p)]
+small_switch [expr {$x_c2_gap + $x_hold}] 7.5 0.3 0.13 [list $y_ws(n) $y_cmref]
+full_stub [expr {$x_c2_gap - $x_hold}] 7.5 0.3
+full_stub [expr {$x_c2_gap + $x_hold}] 7.5 0.3
 
 # ------------------------------------------------------------------
 # bw buffer, thick oxide: full from bw, wide from full
@@ -730,12 +785,16 @@ rect metal2 [expr {$x_full_west - 0.5}] [lindex $shield_full 0] [expr {$x_full_w
 ptap 14.6 33.4 15.6 42.6
 rect via1 15.0 37.9 15.2 38.1
 rect metal2 [expr {$x_full_west + 0.5}] 37.8 15.3 38.2
-ptap 93.0 6.0 94.0 16.0
-rect via1 93.4 10.9 93.6 11.1
-rect metal2 93.3 [lindex $shield_full 1] 93.7 11.2
-ptap 116.0 5.5 117.0 10.5
-rect via1 116.4 7.9 116.6 8.1
-rect metal2 116.3 [lindex $shield_full 1] 116.7 8.2
+proc tie {x y1 y2} {
+    global shield_full
+    set y [expr {($y1 + $y2) / 2.0}]
+    ptap [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal2 [expr {$x - 0.2}] [lindex $shield_full 1] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+tie $x_c2_gap 6.0 16.0
+tie [expr {$x_c2_gap - $x_hold - 3.75}] 5.5 10.5
+tie [expr {$x_c2_gap + $x_hold + 3.75}] 5.5 10.5
 
 # ------------------------------------------------------------------
 # full along the north and down the east side, under its shield
@@ -776,9 +835,11 @@ proc top_plate {x y edge} {
 }
 
 # C1, antiparallel halves over the strings
+# The plates sit 0.5 um higher than centred, which widens the gap between
+# their edges and the C2 plates below.
 set c1 49.16
-plate $c1 50.18 66.98
-plate $c1 104.18 66.98
+plate $c1 50.18 67.48
+plate $c1 104.18 67.48
 rect via4 30.0 [expr {[lindex $link(an) 0] + 0.1}] 70.0 [expr {[lindex $link(an) 1] - 0.1}]
 rect via4 84.0 [expr {[lindex $link(ap) 0] + 0.1}] 124.0 [expr {[lindex $link(ap) 1] - 0.1}]
 top_plate 77.2 51.0 75.36
@@ -793,23 +854,21 @@ rect via4 95.0 [expr {[lindex $out_line(outp) 0] + 0.1}] 130.0 [expr {[lindex $o
 top_plate 89.4 12.0 88.75
 top_plate 92.1 15.5 92.75
 
-# CS at the south-east corner
+# CS, mirrored about the C2 gap: CSA west of C2P and CSB east of C2N, so
+# each C2 plate has one CS plate beside it
 set cs 20.0
-plate $cs 145.0 11.6
-plate $cs 167.2 11.6
-lassign $y_ws(p) y1 y2
-rect metal3 145.0 $y1 162.5 $y2
-lassign $y_ws(n) y1 y2
-rect metal3 149.7 $y1 170.8 $y2
-stack 150.0 [expr {([lindex $y_ws(n) 0] + [lindex $y_ws(n) 1]) / 2.0}] 3 5
-stack 162.2 [expr {([lindex $y_ws(p) 0] + [lindex $y_ws(p) 1]) / 2.0}] 3 5
-foreach net {p n} x {145.0 167.2} {
-    set y [expr {([lindex $y_ws($net) 0] + [lindex $y_ws($net) 1]) / 2.0}]
+set x_cs(p) [expr {$x_c2_gap - 54.25}]
+set x_cs(n) [expr {$x_c2_gap + 54.25}]
+foreach half {p n} dx {-5.0 5.0} {
+    set x $x_cs($half)
+    plate $cs $x 11.6
+    set y [expr {([lindex $y_ws($half) 0] + [lindex $y_ws($half) 1]) / 2.0}]
     stack $x $y 3 4
     rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] 22.85
     stack $x 22.85 4 5
     landing $x 22.85
     rect metal6 [expr {$x - 0.82}] 21.2 [expr {$x + 0.82}] 23.67
+    stack [expr {$x + $dx}] [expr {([lindex $y_ws_far 0] + [lindex $y_ws_far 1]) / 2.0}] 3 5
 }
 
 # C1's 1 MHz part, C1WA above C1WB
