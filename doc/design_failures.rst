@@ -460,10 +460,11 @@ ground the factors took 0.23 s, with only those between two inner nets moved
 macro benches now simulate a netlist in which each coupling between two nets
 that are not both ports of cf_rcnet is split into two capacitors to vss of
 the same value (``scripts/ground_couplings.py``, ``make extract``). It holds
-all of Magic's capacitance: 983 fF stays where Magic put it and 576 fF is
-moved to vss. Against the whole extraction run with KLU, the moved couplings
-change the cutoff by 0.03 to 0.27% and pm_dm by less than 0.1 degree at tt
-and fast in every response, and raise pm_cm by up to 2.1 degrees (64.4
-against 66.5 degrees in the 2 MHz third-order response at fast), which the
-rows hold with more than 12 degrees to spare. The coupling table of the
+all of Magic's capacitance: 984 fF stays where Magic put it and 590 fF is
+moved to vss. Against the whole extraction run with KLU (cutoff and
+stability at tt and fast in every response, 24 and 8 runs), the moved
+couplings raise the cutoff by 0.01 to 0.27% and move pm_dm by less than 0.1
+degree, and they raise pm_cm by 0.3 to 2.1 degrees (64.7 against 66.9
+degrees in the 2 MHz third-order response at fast), which the rows hold with
+more than 11 degrees to spare. The coupling table of the
 network is read from Magic's netlist before any coupling is moved.
