@@ -159,9 +159,9 @@ build/extracted/cf_rcnet_grounded.spice: build/extracted/cf_rcnet.spice scripts/
 coupling: build/extracted/cf_rcnet.spice
 	python3 scripts/coupling.py $< inp:inn ap:an mp:mn sump:sumn outp:outn
 
-layout-plot: doc/cf_opamp_layout.png
+layout-plot: doc/cf_opamp_layout.png doc/cf_rcnet_layout.png
 
-doc/cf_opamp_layout.png: build/layout/cf_opamp.gds
+doc/%_layout.png: build/layout/%.gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) -c 'import sys, klayout.lay as lay; \
 	  view = lay.LayoutView(); view.load_layout(sys.argv[1], True); view.load_layer_props(sys.argv[2]); \
 	  view.max_hier(); view.set_config("background-color", "#ffffff"); view.set_config("grid-visible", "false"); \

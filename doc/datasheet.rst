@@ -400,8 +400,12 @@ so each half gets half of each kind. Each bw switch sits beside the end of
 its string, and the CM sense divider is its own interleaved pair of 8 + 8
 segments with two dummies. The full and wide lines run in Metal1 under a vss
 Metal2 shield for their whole length. C1A and C1B lie over the resistor rows,
-C2P and C2N over the switch band, mirrored about the summing-node lines,
-with their bottom plates (Metal5) on the outputs.
+C2P and C2N over the switch band, with their bottom plates (Metal5) on the
+outputs. The band under them (the R3 and CS switches, the summing-node and
+r3end bars and the plate holds) is mirrored about the gap between the two C2
+plates, so each half's switch and lines sit under its own plate.
+
+.. image:: cf_rcnet_layout.png
 
 cf_c1bank is a 4 x 4 checkerboard of 28.08 um units (7 on ap, 7 on an and 2
 vss dummies), the an side the mirror of the ap side, with bit 2 on the

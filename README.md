@@ -211,7 +211,7 @@ checks that a row catches each one:
 | `make layout` | Draws every leaf in Magic (layout/LEAF.tcl, which source layout/draw.tcl) and writes build/layout/LEAF.gds |
 | `make extract` | Extracts every leaf, merges the op-amp's fingers, and moves the network's inner couplings to ground |
 | `make coupling` | Prints the coupling table of the network's twin nets from Magic's netlist, each within 0.5 fF or 10% of its twin's |
-| `make layout-plot` | Redraws doc/cf_opamp_layout.png from the GDS |
+| `make layout-plot` | Redraws doc/cf_opamp_layout.png and doc/cf_rcnet_layout.png from the GDS |
 | `make rules` | Measures LU.b and the wide-metal spacing rules on every leaf's GDS |
 | `make sleep-branches` | cf_opamp asleep at the fast corner, branch by branch from vdd (schematic op-amp) |
 | `make flow` | Places and routes cf_seq with the stock OpenROAD flow, and writes its routed netlist in SPICE |
