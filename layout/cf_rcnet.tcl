@@ -838,8 +838,10 @@ proc top_plate {x y edge} {
 # The plates sit 0.5 um higher than centred, which widens the gap between
 # their edges and the C2 plates below.
 set c1 49.16
-plate $c1 50.18 67.48
-plate $c1 104.18 67.48
+set c1_length 45.80
+foreach x {50.18 104.18} {
+    place cap_cmim [list w $c1 l $c1_length wmax 75 lmax 75] $x 67.48
+}
 rect via4 30.0 [expr {[lindex $link(an) 0] + 0.1}] 70.0 [expr {[lindex $link(an) 1] - 0.1}]
 rect via4 84.0 [expr {[lindex $link(ap) 0] + 0.1}] 124.0 [expr {[lindex $link(ap) 1] - 0.1}]
 top_plate 77.2 51.0 75.36

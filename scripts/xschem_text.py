@@ -22,8 +22,8 @@ class Sch:
     def rppd(self,x,y,name,a,b,l,w='2u',body='vss'):
         self.lines.append('C {sg13g2_pr/rppd.sym} %d %d 0 0 {name=%s w=%s l=%s model=rppd body=%s spiceprefix=X b=0 m=1}'%(x,y,name,w,l,body))
         self.lab(x,y-30,a); self.lab(x,y+30,b)
-    def cap(self,x,y,name,a,b,side):
-        self.lines.append('C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%se-6 l=%se-6 m=1 spiceprefix=X}'%(x,y,name,side,side))
+    def cap(self,x,y,name,a,b,side,length=None):
+        self.lines.append('C {sg13g2_pr/cap_cmim.sym} %d %d 0 0 {name=%s model=cap_cmim w=%se-6 l=%se-6 m=1 spiceprefix=X}'%(x,y,name,side,length or side))
         self.lab(x,y-30,a); self.lab(x,y+30,b)
     def nmos(self,x,y,name,d,g,s,w,l,ng=1,b='vss',model='sg13_lv_nmos'):
         self.lines.append('C {sg13g2_pr/%s.sym} %d %d 0 0 {name=%s l=%s w=%s ng=%d m=1 model=%s spiceprefix=X}'%(model,x,y,name,l,w,ng,model))

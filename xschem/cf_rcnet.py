@@ -15,6 +15,7 @@ s.lines.append('')
 # Every resistor of the section is a string of equal segments, so its ratios
 # are counts. The segment is 0.938 kohm at tt, 6.97 um of rppd 2 um wide.
 SEGMENT = '6.97u'
+C1_LENGTH = '45.80'
 def string(x, y, name, a, b, count, l=SEGMENT, w='2u'):
     nodes = [a] + ['%s_%d' % (name.lower(), k) for k in range(1, count)] + [b]
     for k in range(count):
@@ -99,13 +100,16 @@ the swing is least.''')
             pass
         s.text(0,y0+50,'As the positive half')
 s.head(0,420,'C1 fixed and CM sense')
-s.cap(0,540,'C1A','ap','an','49.16')
-s.text(20,590,'''C1 fixed, half, 3.63 pF. The pair gives
-7.27 pF between A+ and A-, which with
-about 0.1 pF of switch and wire parasitics
-per side is 0.80 of the 9.13 pF nominal
-(18.26 pF per side).''')
-s.cap(400,540,'C1B','an','ap','49.16')
+s.cap(0,540,'C1A','ap','an','49.16',C1_LENGTH)
+s.text(20,590,'''C1 fixed, half, 3.38 pF, 45.80 um long.
+The pair gives 6.75 pF between A+ and A-.
+It was 7.27 pF before the leaves were
+drawn. Their capacitance at A and at the
+summing nodes (the bank's released plates
+above all) lifted Q by 1.5 to 3%, so the
+fixed part gave up 7% to bring Q back to
+0.707 at the drawn leaves.''')
+s.cap(400,540,'C1B','an','ap','49.16',C1_LENGTH)
 s.text(420,590,'''C1 fixed, other half, flipped so that
 each side carries one bottom plate''')
 string(800,540,'RCP','inp','cmref',8,'24.34u','0.5u')
