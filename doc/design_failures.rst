@@ -468,3 +468,28 @@ degree, and they raise pm_cm by 0.3 to 2.1 degrees (64.7 against 66.9
 degrees in the 2 MHz third-order response at fast), which the rows hold with
 more than 11 degrees to spare. The coupling table of the
 network is read from Magic's netlist before any coupling is moved.
+
+Q lifted by the drawn leaves
+----------------------------
+
+With all four passive leaves drawn and extracted, the fitted Q of the
+second-order responses rose from 0.705 to 0.716 on the schematics to 0.718
+to 0.736 (``signoff sim signoff/cruisefilter.toml shape``), and the Q row
+(0.693 to 0.721) failed at slow and ff_wcs_hot in both bandwidths. Swapping
+in one drawn leaf at a time at slow put nearly all of it on two leaves:
+cf_rcnet lifted Q from 0.7125 to 0.7215, cf_c1bank to 0.7208, and cf_c2bank
+and cf_order by less than 0.001. An AC test of cf_c1bank alone at code 3
+gave 2.097 pF between ap and an against 1.961 pF for its schematic. The
+difference is the plates of the units that are out: each is held at its own
+A node, so the Metal5 bottom plate's capacitance to the substrate and to the
+trim lines under it (69 fF for the four units of bit 2) loads node A. It
+grows as the code falls, which is why slow and ff_wcs_hot (code 0) moved
+most.
+
+C1's fixed part is now 45.80 um long instead of 49.16 (6.75 pF floating
+instead of 7.27), which centres Q on the drawn leaves: 0.702 to 0.712 in the
+default response and 0.699 to 0.712 at 1 MHz over the five corners, with the
+third-order shape rows better than before (0.20 and 0.09 dB worst). The
+bank's pull on Q still follows the code. Units turned over, with the top
+plate on the plate node and Metal5 on node A, would make that load the same
+at every code, and are left for a redraw of the bank.
