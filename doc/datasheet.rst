@@ -94,9 +94,11 @@ the opposite output. The gain is R2/R1 and w0^2 = 1/(R2 R3 C1 C2). The cmref
 divider (100 kohm per side from the input pins) loads the 1 kohm source by
 1%, so with an ideal op-amp C1/C2 would be 4.02 rather than 4, with R3/R2 at
 0.5. The op-amp's finite GBW adds phase in the loop and lifts Q from 0.707
-to 0.735, so C1/C2 is drawn at 3.63 (18.26 pF against 5.03 pF per side at
-nominal). Q goes as the square root of C1/C2, and the product C1 C2 was set
-so that code 3 lands on 2.0 MHz at tt. R1 is tapped at node M, about 40% of
+to 0.735, so C1/C2 was drawn at 3.63 (18.26 pF against 5.03 pF per side at
+nominal) on the schematic leaves. Q goes as the square root of C1/C2, and
+the product C1 C2 was set so that code 3 lands on 2.0 MHz at tt. The drawn
+leaves add capacitance at node A, so C1's fixed part now gives up 0.52 pF
+floating (C1/C2 of 3.41 counting drawn capacitors alone). R1 is tapped at node M, about 40% of
 the way from the input, where the third-order capacitor C3 hangs.
 
 Every resistor is two parallel strings of equal rppd segments (6.97 um long,
@@ -148,7 +150,11 @@ node (each under 0.5% of its string). A thick-oxide inverter in cf_rcnet
 turns bw into their gate drive.
 
 The capacitors are C(code) = C(nominal) (0.80 + 0.065 code), single-ended
-values per side (a floating capacitor between the halves counts twice):
+values per side (a floating capacitor between the halves counts twice).
+C1's fixed part is the exception: it was drawn 7% smaller (45.80 instead of
+49.16 um long) once the leaves were drawn, because their capacitance at
+node A, the trim bank's released plates above all, lifted Q by 1.5 to 3%
+(see the design failures). The rule holds for every other part:
 
 .. list-table::
    :header-rows: 1
@@ -158,8 +164,8 @@ values per side (a floating capacitor between the halves counts twice):
      - In
      - Nominal
    * - C1
-     - 7.27 pF floating between A+ and A- in cf_rcnet, 1.187 pF units to vss
-       per side in cf_c1bank
+     - 6.75 pF floating between A+ and A- in cf_rcnet, 1.187 pF units to vss
+       per side in cf_c1bank (the fixed part is 7% under the rule, see below)
      - always
      - 18.26 pF
    * - C1's 1 MHz addition
