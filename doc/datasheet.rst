@@ -98,7 +98,7 @@ to 0.735, so C1/C2 was drawn at 3.63 (18.26 pF against 5.03 pF per side at
 nominal) on the schematic leaves. Q goes as the square root of C1/C2, and
 the product C1 C2 was set so that code 3 lands on 2.0 MHz at tt. The drawn
 leaves add capacitance at node A, so C1's fixed part now gives up 0.52 pF
-floating (C1/C2 of 3.41 counting drawn capacitors alone). R1 is tapped at node M, about 40% of
+floating (C1/C2 of 3.43 at code 3, counting drawn capacitors alone). R1 is tapped at node M, about 40% of
 the way from the input, where the third-order capacitor C3 hangs.
 
 Every resistor is two parallel strings of equal rppd segments (6.97 um long,
