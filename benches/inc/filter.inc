@@ -1,12 +1,5 @@
 * cf_filter under test, awake and out of reset
 .include spice/cf_filter.spice
-
-* the leaves, for a configuration that lists only one of them (the op-amp as drawn)
-.include $ROOT/build/netlist/cf_rcnet.spice
-.include $ROOT/build/netlist/cf_c1bank.spice
-.include $ROOT/build/netlist/cf_c2bank.spice
-.include $ROOT/build/netlist/cf_order.spice
-.include $ROOT/build/extracted/cf_opamp_merged.spice
 .include benches/inc/drive.inc
 xdut vdd 0 inp inn outp outn iref en cmrst t0 t1 t2 bw order cf_filter
 ven endrv 0 {vdd}
