@@ -151,7 +151,9 @@ $(PASSIVE:%=build/extracted/%.spice): build/extracted/%.spice: build/layout/%.gd
 build/extracted/cf_rcnet.spice: EXTRACT_FLAGS := -D grounded=
 
 # The network's couplings between inner nets, which make Sparse's matrix
-# factors about 30 times slower, are moved to ground at both ends.
+# factors about 30 times slower, are moved to ground at both ends, and its
+# resistor bodies' nets, which the extraction ties to ground through 1e15
+# ohm, are dropped.
 build/extracted/cf_rcnet_grounded.spice: build/extracted/cf_rcnet.spice scripts/ground_couplings.py
 	python3 scripts/ground_couplings.py $< $@
 

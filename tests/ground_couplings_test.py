@@ -11,6 +11,7 @@ from tally import Tally
 root = Path(__file__).resolve().parent.parent
 script = root / "scripts" / "ground_couplings.py"
 cases = root / "tests" / "cases"
+text = ""
 
 
 def run(source, folder, *args):
@@ -25,6 +26,8 @@ def run(source, folder, *args):
             if fields and fields[0][0] == "C":
                 caps[fields[0]] = (fields[1], fields[2], float(fields[3]))
     figures = dict(re.findall(r"^(\w+) = (\S+)", result.stdout, re.M))
+    global text
+    text = target.read_text() if result.returncode == 0 and target.exists() else ""
     return result.returncode, caps, figures, result.stdout + result.stderr
 
 
@@ -47,9 +50,13 @@ def main():
               and "C2" not in caps, f"{caps.get('C2a')} {caps.get('C2b')}")
         check("inner nets split", caps.get("C3a") == ("x1", "vss", 5e-16) and caps.get("C3b") == ("x2", "vss", 5e-16),
               f"{caps.get('C3a')} {caps.get('C3b')}")
-        check("each net keeps its capacitance", abs(to_ground(caps, "ap") - 4e-15) < 1e-21
+        check("each net keeps its capacitance", abs(to_ground(caps, "ap") - 4.2e-15) < 1e-21
               and abs(to_ground(caps, "x2") - 3.1e-15) < 1e-21, f"ap {to_ground(caps, 'ap')}, x2 {to_ground(caps, 'x2')}")
-        check("kept and moved totals", figures.get("kept_ff") == "3.10" and figures.get("moved_ff") == "6.00", f"{figures}")
+        check("body's coupling to a net moved to ground", caps.get("C7") == ("ap", "vss", 2e-16), f"{caps.get('C7')}")
+        check("bodies' ties and their own capacitors dropped", not {"C6", "C8", "C6a", "C8a"} & set(caps)
+              and "Rfloat0" not in text and "Rfloat1" not in text, f"{sorted(caps)}")
+        check("kept, moved and dropped totals", figures.get("kept_ff") == "3.10" and figures.get("moved_ff") == "6.20"
+              and figures.get("dropped_ff") == "0.50", f"{figures}")
 
         # the same netlist grounded on another port
         code, caps, figures, report = run(cases / "ground_couplings_known.spice", folder, "--ground", "an")
