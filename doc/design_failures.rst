@@ -459,15 +459,26 @@ ground the factors took 0.23 s, with only those between two inner nets moved
 10.5 s, and with only those between two ports (and to vss) kept 0.23 s. The
 macro benches now simulate a netlist in which each coupling between two nets
 that are not both ports of cf_rcnet is split into two capacitors to vss of
-the same value (``scripts/ground_couplings.py``, ``make extract``). It holds
-all of Magic's capacitance: 984 fF stays where Magic put it and 590 fF is
-moved to vss. Against the whole extraction run with KLU (cutoff and
-stability at tt and fast in every response, 24 and 8 runs), the moved
-couplings raise the cutoff by 0.01 to 0.27% and move pm_dm by less than 0.1
-degree, and they raise pm_cm by 0.3 to 2.1 degrees (64.7 against 66.9
-degrees in the 2 MHz third-order response at fast), which the rows hold with
-more than 11 degrees to spare. The coupling table of the
-network is read from Magic's netlist before any coupling is moved.
+the same value (``scripts/ground_couplings.py``, ``make extract``).
+
+The runs were still slow at some corners (a cutoff at slow and 85 C took 273
+s in CI), because every operating point fell back to gmin and then source
+stepping, with 'singular matrix' warnings at the resistors' inner nodes.
+Magic gives each rppd body a net of its own, with capacitors and no device,
+and the extraction ties each such net to ground through 1e15 ohm, which
+leaves the matrix nearly singular. The kit's rppd model already holds the
+body's capacitance to the substrate, so the script drops those nets' ties
+and their capacitors to vss and to each other, and moves their couplings to
+other nets to ground (of Magic's 1,567 fF it keeps 532 fF in place, moves
+553 fF to vss and drops 482 fF). The op-amp's extraction has 48 such nets as
+well, so every run of the drawn leaves now also sets rshunt = 1e12, as the
+macro benches already did. A stability run at ff_wcs_hot went from 125 s to
+14 s, and its margins moved by less than 0.001 degree.
+
+COMPARISON
+
+The coupling table of the network is read from Magic's netlist before any
+coupling is moved.
 
 Q lifted by the drawn leaves
 ----------------------------

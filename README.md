@@ -148,6 +148,16 @@ covers 208 x 175.4 um (36,483 um2). `make rules` finds every N+ area within
 15.0 um of a substrate tie (LU.b allows 20 um) and no wide-metal spacing
 fault.
 
+The passive leaves each end SIGNOFF PASS in their own configuration (zero DRC
+errors, an LVS match, and the trimmed cutoff of the default response on the
+leaf's extracted netlist at tt, slow and fast, with the other leaves as
+schematics): cf_rcnet (178 x 93.15 um, 16,581 um2), cf_c1bank (127.72 x
+126.52 um, 16,159 um2), cf_c2bank (47.65 x 45.25 um, 2,156 um2, two in the
+core) and cf_order (170.81 x 165.61 um, 28,288 um2). Each has a planted layout
+fault that its LVS catches. `make rules` passes on all five leaves, and every
+coupling of the network's twin nets is within 0.5 fF or 10% of its twin's
+(58 rows, largest difference 1.50 fF of 34 fF, `make coupling`).
+
 The noise split by device in each response is in the datasheet (`make
 noise-split`). The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 Design failures met on the way are in
