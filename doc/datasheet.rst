@@ -458,7 +458,7 @@ netlist of cf_rcnet (before any coupling is moved to ground) and sets each
 coupling of a half's net beside its twin's, naming the other net from the
 first half's side (ap to sump against an to sumn). Every row is within 0.5
 fF or 10% of its twin's, with no exception, and the largest difference is
-1.57 fF of the 35 fF from node A to vss. Nets that Magic leaves unnamed are
+1.50 fF of the 34 fF from node A to vss. Nets that Magic leaves unnamed are
 summed, and couplings under 0.1 fF on both sides are left out:
 
 .. code-block:: text
@@ -468,61 +468,61 @@ summed, and couplings under 0.1 fF on both sides are left out:
         inp           an     0.38        inn           ap     0.02    0.36  met
         inp           ap     0.05        inn           an     0.17   -0.12  met
         inp          vss     3.69        inn          vss     3.27    0.42  met
-         ap    (unnamed)    23.18         an    (unnamed)    21.66    1.52  met
-         ap         full     2.59         an         full     2.38    0.21  met
+         ap    (unnamed)    22.30         an    (unnamed)    20.87    1.44  met
+         ap         full     2.58         an         full     2.37    0.21  met
          ap          inn     0.02         an          inp     0.38   -0.36  met
          ap          inp     0.05         an          inn     0.17   -0.12  met
-         ap           mn     5.67         an           mp     5.54    0.14  met
+         ap           mn     5.49         an           mp     5.35    0.13  met
          ap          mn2     2.41         an          mp2     2.35    0.06  met
-         ap           mp     0.97         an           mn     0.52    0.45  met
+         ap           mp     0.98         an           mn     0.53    0.45  met
          ap          mp2     0.45         an          mn2     0.70   -0.25  met
-         ap         outn     0.49         an         outp     0.34    0.15  met
-         ap         outp     1.39         an         outn     1.04    0.35  met
+         ap         outn     0.26         an         outp     0.24    0.02  met
+         ap         outp     0.70         an         outn     0.54    0.16  met
          ap       r1endn     0.14         an       r1endp     0.59   -0.46  met
          ap       r1endp    10.85         an       r1endn    10.85    0.00  met
-         ap       r2endn     0.70         an       r2endp     0.40    0.30  met
-         ap       r2endp     6.94         an       r2endn     7.45   -0.51  met
-         ap         sumn     0.13         an         sump     0.48   -0.34  met
-         ap         sump     1.20         an         sumn     1.64   -0.44  met
-         ap          vss    33.18         an          vss    34.75   -1.57  met
+         ap       r2endn     0.70         an       r2endp     0.37    0.32  met
+         ap       r2endp     6.94         an       r2endn     7.42   -0.48  met
+         ap         sumn     0.06         an         sump     0.30   -0.24  met
+         ap         sump     0.80         an         sumn     1.10   -0.31  met
+         ap          vss    32.27         an          vss    33.77   -1.50  met
          ap          w1n     0.01         an          w1p     0.14   -0.13  met
          ap          w1p     0.45         an          w1n     0.42    0.02  met
          ap         wide     0.17         an         wide     0.19   -0.02  met
          ap          wsn     0.16         an          wsp     0.03    0.13  met
          ap          wsp     0.18         an          wsn     0.33   -0.15  met
          mp    (unnamed)     1.46         mn    (unnamed)     1.62   -0.16  met
-         mp           an     5.54         mn           ap     5.67   -0.14  met
-         mp           ap     0.97         mn           an     0.52    0.45  met
+         mp           an     5.35         mn           ap     5.49   -0.13  met
+         mp           ap     0.98         mn           an     0.53    0.45  met
          mp         full     3.77         mn         full     3.74    0.02  met
          mp          mn2     0.93         mn          mp2     1.17   -0.24  met
          mp          mp2    35.59         mn          mn2    34.92    0.67  met
          mp          vss     3.83         mn          vss     3.38    0.45  met
-       sump    (unnamed)     0.79       sumn    (unnamed)     0.72    0.08  met
-       sump           an     0.48       sumn           ap     0.13    0.34  met
-       sump           ap     1.20       sumn           an     1.64   -0.44  met
+       sump    (unnamed)     0.90       sumn    (unnamed)     0.83    0.07  met
+       sump           an     0.30       sumn           ap     0.06    0.24  met
+       sump           ap     0.80       sumn           an     1.10   -0.31  met
        sump         full     1.45       sumn         full     1.45   -0.00  met
        sump         outn     4.59       sumn         outp     4.61   -0.02  met
        sump         outp     0.11       sumn         outn     0.13   -0.02  met
        sump       r3endn     0.00       sumn       r3endp     0.22   -0.22  met
        sump       r3endp    13.55       sumn       r3endn    13.37    0.18  met
-       sump          vss     5.01       sumn          vss     5.02   -0.00  met
+       sump          vss     5.05       sumn          vss     5.05   -0.00  met
        sump         wide     0.19       sumn         wide     0.20   -0.00  met
        sump          wsn     0.19       sumn          wsp     0.17    0.02  met
        sump          wsp     1.42       sumn          wsn     1.42   -0.00  met
-       outp    (unnamed)    17.82       outn    (unnamed)    18.28   -0.46  met
-       outp           an     0.34       outn           ap     0.49   -0.15  met
-       outp           ap     1.39       outn           an     1.04    0.35  met
+       outp    (unnamed)    17.93       outn    (unnamed)    18.39   -0.46  met
+       outp           an     0.24       outn           ap     0.26   -0.02  met
+       outp           ap     0.70       outn           an     0.54    0.16  met
        outp        cmref     1.00       outn        cmref     1.01   -0.01  met
        outp         full     0.47       outn         full     0.47    0.00  met
        outp       r3endn     1.84       outn       r3endp     1.93   -0.10  met
        outp       r3endp     0.20       outn       r3endn     0.00    0.20  met
        outp         sumn     4.61       outn         sump     4.59    0.02  met
        outp         sump     0.11       outn         sumn     0.13   -0.02  met
-       outp          vss    14.29       outn          vss    14.64   -0.35  met
+       outp          vss    14.33       outn          vss    14.67   -0.35  met
        outp         wide     0.13       outn         wide     0.38   -0.26  met
        outp          wsn     0.96       outn          wsp     1.01   -0.05  met
        outp          wsp     1.84       outn          wsn     1.87   -0.03  met
-   worst_ff = -1.567 (ap to vss against an to vss)
+   worst_ff = -1.500 (ap to vss against an to vss)
    rows = 58, missed = 0
 
 The MIM column includes the dummies. The passive leaves take 65,340 um2 in
