@@ -4,8 +4,9 @@ Recorded runs
 Runs that stay outside CI are recorded here with the command that made them,
 and each says whether the op-amp in it was the schematic or the extracted
 layout. The network, the trim banks and the order capacitors are schematic
-in every run. The sections up to the model sweep are of the default
-response before the modes were added.
+in every run up to the section on the drawn passive leaves, which are
+extracted from there on. The sections up to the model sweep are of the
+default response before the modes were added.
 
 cf_opamp asleep at the fast corner
 ----------------------------------
