@@ -475,7 +475,14 @@ well, so every run of the drawn leaves now also sets rshunt = 1e12, as the
 macro benches already did. A stability run at ff_wcs_hot went from 125 s to
 14 s, and its margins moved by less than 0.001 degree.
 
-COMPARISON
+Against Magic's whole netlist run with KLU (``signoff sim`` of cutoff and
+stability at tt and fast in every response, 24 and 8 runs, with a copy of
+the configuration in build/cmp that lists Magic's netlist and adds
+``.options klu`` to the two decks), the simulated netlist raises the cutoff
+by 0.01 to 0.28% and moves pm_dm by less than 0.1 degree, and it raises
+pm_cm by 0.3 to 2.1 degrees (64.7 against 66.9 degrees in the 2 MHz
+third-order response at fast), which the rows hold with more than 11 degrees
+to spare.
 
 The coupling table of the network is read from Magic's netlist before any
 coupling is moved.
