@@ -70,30 +70,30 @@ test. The corners are:
 The last two are crossings of the specification's ranges that the project
 adds beside the locked three. ss_bcs_hot has the thinnest loop margin and
 ff_wcs_hot the most noise, because the trim there picks the smallest
-capacitors. "View" says which view of the op-amp, the model or the logic
-made the figure.
+capacitors. "View" says which view of the leaves, the model or the logic
+made the figure; "extracted" means all five analog leaves as drawn.
 
 The default response (bw and order low) holds every row of the
 specification:
 
 | Row (bench) | Limit | tt | slow | fast | ss_bcs_hot | ff_wcs_hot | View |
 |---|---|---|---|---|---|---|---|
-| Output noise, 1 kHz to 2 MHz (noise), uVrms | at most 120 (stretch 90) | 61.3 | 58.6 | 64.2 | 64.5 | 71.1 | extracted |
-| Cutoff at -20, 27, 85 C (cutoff), MHz | 1.84 to 2.16 | 2.009, 1.995, 1.972 | 2.062, 2.048, 2.026 | 1.968, 1.954, 1.932 | 1.963, 1.950, 1.928 | 2.066, 2.051, 2.028 | extracted |
-| Cutoff, 8 mismatch samples (cutoff), MHz | 1.84 to 2.16 | 1.992 to 1.995 | | | | | extracted |
-| Trim code chosen | | 3 | 0 | 7 | 7 | 0 | extracted |
-| Fitted Q of the trimmed response (shape) | 0.693 to 0.721 (project row) | 0.707 | 0.710 | 0.705 | 0.705 | 0.716 | extracted |
-| HD3, 200 kHz, 0.6 Vpp out (hd3), dBc | at most -60 (stretch -70) | -102.3 | -108.0 | -96.3 | -97.8 | -95.4 | extracted |
-| HD3, worst of 8 mismatch samples (hd3), dBc | at most -60 | -101.9 | | | | | extracted |
-| Differential phase margin (stability), deg | at least 50 | 64.1 | 68.7 | 57.3 | 55.9 | 70.2 | extracted |
-| Common-mode phase margin, worse of the two CM loops (stability), deg | at least 50 | 66.7 | 67.7 | 65.3 | 64.6 | 68.9 | extracted |
-| Start-up from either rail (startup), us | at most 1 | 0.131 | 0.215 | 0.131 | 0.138 | 0.243 | extracted |
+| Output noise, 1 kHz to 2 MHz (noise), uVrms | at most 120 (stretch 90) | 60.8 | 58.2 | 64.0 | 64.3 | 70.4 | extracted |
+| Cutoff at -20, 27, 85 C (cutoff), MHz | 1.84 to 2.16 | 2.001, 1.991, 1.974 | 2.071, 2.061, 2.043 | 2.061, 2.051, 2.034 | 2.057, 2.047, 2.031 | 2.075, 2.064, 2.046 | extracted |
+| Cutoff, 8 mismatch samples (cutoff), MHz | 1.84 to 2.16 | 1.983 to 1.986 | | | | | extracted |
+| Trim code chosen | | 3 | 0 | 6 | 6 | 0 | extracted |
+| Fitted Q of the trimmed response (shape) | 0.693 to 0.721 (project row) | 0.702 | 0.706 | 0.703 | 0.703 | 0.712 | extracted |
+| HD3, 200 kHz, 0.6 Vpp out (hd3), dBc | at most -60 (stretch -70) | -102.3 | -107.8 | -96.6 | -98.0 | -95.7 | extracted |
+| HD3, worst of 8 mismatch samples (hd3), dBc | at most -60 | -102.0 | | | | | extracted |
+| Differential phase margin (stability), deg | at least 50 | 63.4 | 68.2 | 57.9 | 56.5 | 69.7 | extracted |
+| Common-mode phase margin, worse of the two CM loops (stability), deg | at least 50 | 70.7 | 71.5 | 69.0 | 67.5 | 72.7 | extracted |
+| Start-up from either rail (startup), us | at most 1 | 0.133 | 0.215 | 0.136 | 0.137 | 0.245 | extracted |
 | Enable to ready (wake), us | at most 1.5 | 1.341 | 1.341 | 1.341 | 1.341 | 1.341 | extracted, RTL co-simulated |
-| Output error at ready (wake), % | at most 1 | 0.018 | 0.036 | 0.010 | 0.009 | 0.038 | extracted, RTL co-simulated |
+| Output error at ready (wake), % | at most 1 | 0.018 | 0.035 | 0.009 | 0.008 | 0.038 | extracted, RTL co-simulated |
 | Power-down current, clock running (idle), uA | at most 1 at fast | 0.025 | 0.004 | 0.780 | 0.025 | 0.780 | extracted, routed cf_seq |
 | Active current with the reference (active), mA | at most 1.2 at tt | 0.816 | | | | | extracted, routed cf_seq |
-| Gain at 400 kHz after wake-up (function), dB | within 0.5 | -0.014 | 0.064 | -0.106 | -0.101 | 0.077 | extracted, RTL co-simulated |
-| Model cutoff against transistors (model), % | at most 3 | 0.24 | 0.04 | 0.50 | 0.66 | 0.37 | model and extracted |
+| Gain at 400 kHz after wake-up (function), dB | within 0.5 | -0.106 | -0.028 | -0.191 | -0.185 | -0.019 | extracted, RTL co-simulated |
+| Model cutoff against transistors (model), % | at most 3 | 0.78 | 0.65 | 1.06 | 1.23 | 0.98 | model and extracted |
 | Sequencer failures around the model (logic) | 0 | 0 | | | | | RTL, synthesised, routed |
 | Outputs unknown after reset (reset) | 0 | 0 | | | | | RTL, synthesised, routed |
 | Routing violations (route) | 0 | 0 | | | | | routed |
@@ -105,40 +105,52 @@ highest. The other corners' figures come from a stretch row of the project
 
 The three other responses have rows of the project's own, with the same
 benches run in that response. Every row is met. Each cell gives tt / slow /
-fast / ss_bcs_hot / ff_wcs_hot, all on the extracted op-amp, with cf_seq's
+fast / ss_bcs_hot / ff_wcs_hot, all on the extracted leaves, with cf_seq's
 RTL co-simulated in the wake and function rows. The default response's
 column repeats the table above for comparison.
 
 | Row (bench), tt / slow / fast / ss_bcs_hot / ff_wcs_hot | Limit | 2 MHz, 2nd order | 2 MHz, 3rd order | 1 MHz, 2nd order | 1 MHz, 3rd order |
 |---|---|---|---|---|---|
-| Output noise, 1 kHz to the cutoff (noise), uVrms | at most 120 | 61.3 / 58.6 / 64.2 / 64.5 / 71.1 | 96.9 / 93.4 / 102.9 / 103.4 / 114.5 | 60.2 / 58.0 / 62.6 / 62.8 / 70.0 | 94.7 / 92.3 / 99.5 / 99.9 / 112.4 |
-| Cutoff at 27 C (cutoff), MHz | nominal within 8% | 1.995 / 2.048 / 1.954 / 1.950 / 2.051 | 2.019 / 1.920 / 1.966 / 1.954 / 1.931 | 1.001 / 1.030 / 0.978 / 0.978 / 1.031 | 1.024 / 0.977 / 0.997 / 0.994 / 0.979 |
-| Cutoff over -20 to 85 C (cutoff), MHz | nominal within 8% | 1.928 to 2.066 | 1.897 to 2.034 | 0.967 to 1.038 | 0.966 to 1.031 |
-| Fitted Q (shape) | 0.693 to 0.721 | 0.707 / 0.710 / 0.705 / 0.705 / 0.716 | | 0.707 / 0.714 / 0.702 / 0.702 / 0.717 | |
-| Largest departure from the ideal, 0.1 fc to fc (shape3), dB | at most 0.5 | | 0.16 / 0.15 / 0.12 / 0.12 / 0.26 | | 0.08 / 0.10 / 0.03 / 0.03 / 0.16 |
-| Attenuation at 10 fc (shape3), dB | at least 57 | | 60.0 / 60.3 / 59.1 / 58.6 / 60.5 | | 60.5 / 60.9 / 59.8 / 59.8 / 61.0 |
-| HD3, fc/10, 0.6 Vpp out (hd3), dBc | at most -60 | -102.3 / -108.0 / -96.3 / -97.8 / -95.4 | -99.6 / -87.8 / -95.5 / -93.1 / -94.7 | -103.5 / -104.3 / -99.6 / -99.3 / -98.8 | -102.0 / -94.3 / -98.2 / -96.8 / -97.4 |
-| Differential phase margin (stability), deg | at least 50 | 64.1 / 68.7 / 57.3 / 55.9 / 70.2 | 79.9 / 84.2 / 72.2 / 70.7 / 84.0 | 68.2 / 75.9 / 58.7 / 58.2 / 73.9 | 82.1 / 89.6 / 72.6 / 72.3 / 85.1 |
-| Common-mode phase margin (stability), deg | at least 50 | 66.7 / 67.7 / 65.3 / 64.6 / 68.9 | 64.7 / 65.8 / 63.3 / 63.3 / 66.8 | 65.3 / 66.5 / 64.1 / 63.2 / 67.6 | 63.0 / 64.3 / 61.7 / 61.5 / 65.5 |
+| Output noise, 1 kHz to the cutoff (noise), uVrms | at most 120 | 60.8 / 58.2 / 64.0 / 64.3 / 70.4 | 96.3 / 90.9 / 101.0 / 101.5 / 113.3 | 59.6 / 57.5 / 62.3 / 62.5 / 69.2 | 94.0 / 91.4 / 99.0 / 99.4 / 111.0 |
+| Cutoff at 27 C (cutoff), MHz | nominal within 8% | 1.991 / 2.061 / 2.051 / 2.047 / 2.064 | 2.002 / 2.074 / 2.046 / 2.033 / 1.924 | 0.998 / 1.035 / 1.025 / 1.025 / 1.036 | 1.012 / 0.970 / 0.979 / 0.976 / 0.972 |
+| Cutoff over -20 to 85 C (cutoff), MHz | nominal within 8% | 1.974 to 2.075 | 1.906 to 2.086 | 0.989 to 1.041 | 0.962 to 1.017 |
+| Fitted Q (shape) | 0.693 to 0.721 | 0.702 / 0.706 / 0.703 / 0.703 / 0.712 | | 0.701 / 0.709 / 0.699 / 0.699 / 0.712 | |
+| Largest departure from the ideal, 0.1 fc to fc (shape3), dB | at most 0.5 | | 0.10 / 0.14 / 0.09 / 0.09 / 0.20 | | 0.01 / 0.03 / 0.04 / 0.04 / 0.09 |
+| Attenuation at 10 fc (shape3), dB | at least 57 | | 59.8 / 60.5 / 59.1 / 58.5 / 60.4 | | 60.3 / 60.7 / 59.7 / 59.6 / 60.8 |
+| HD3, fc/10, 0.6 Vpp out (hd3), dBc | at most -60 | -102.3 / -107.8 / -96.6 / -98.0 / -95.7 | -99.4 / -88.7 / -95.8 / -93.3 / -95.0 | -103.8 / -104.6 / -100.1 / -99.7 / -99.2 | -102.1 / -94.1 / -98.5 / -96.8 / -97.8 |
+| Differential phase margin (stability), deg | at least 50 | 63.4 / 68.2 / 57.9 / 56.5 / 69.7 | 79.0 / 85.7 / 72.8 / 71.4 / 83.3 | 67.5 / 75.3 / 59.3 / 58.8 / 73.2 | 81.2 / 88.7 / 71.7 / 71.5 / 84.3 |
+| Common-mode phase margin (stability), deg | at least 50 | 70.7 / 71.5 / 69.0 / 67.5 / 72.7 | 69.9 / 71.1 / 66.9 / 65.9 / 72.1 | 69.8 / 70.3 / 68.1 / 66.3 / 71.5 | 67.7 / 69.7 / 62.5 / 61.9 / 70.3 |
 | Enable to ready on the macro (wake), us | 1.5 (2 MHz), 2.5 (1 MHz) | 1.341 at every corner | 1.391 at every corner | 1.591 at every corner | 2.241 at every corner |
-| Output error at ready on the macro (wake), % | at most 1 | 0.018 / 0.036 / 0.010 / 0.009 / 0.038 | 0.191 / 0.123 / 0.145 / 0.132 / 0.064 | 0.245 / 0.199 / 0.205 / 0.199 / 0.301 | 0.091 / 0.201 / 0.205 / 0.201 / 0.386 |
-| Gain after wake-up at fc/5 (function), dB | within 0.5 | -0.014 / 0.064 / -0.106 / -0.101 / 0.077 | 0.009 / 0.085 / -0.085 / -0.079 / 0.108 | -0.018 / 0.030 / -0.073 / -0.073 / 0.039 | -0.002 / 0.042 / -0.058 / -0.057 / 0.055 |
-| Model cutoff against transistors (model), % | at most 3 | 0.24 / 0.04 / 0.50 / 0.66 / 0.37 | 0.52 / 1.00 / 0.16 / 0.41 / 0.40 | 0.07 / 0.09 / 0.05 / 0.07 / 0.05 | 0.52 / 0.61 / 0.55 / 0.80 / 0.49 |
+| Output error at ready on the macro (wake), % | at most 1 | 0.018 / 0.035 / 0.009 / 0.008 / 0.038 | 0.178 / 0.120 / 0.190 / 0.170 / 0.079 | 0.217 / 0.191 / 0.218 / 0.206 / 0.279 | 0.097 / 0.192 / 0.210 / 0.205 / 0.348 |
+| Gain after wake-up at fc/5 (function), dB | within 0.5 | -0.106 / -0.028 / -0.191 / -0.185 / -0.019 | -0.086 / -0.010 / -0.176 / -0.170 / 0.005 | -0.129 / -0.081 / -0.179 / -0.178 / -0.075 | -0.117 / -0.076 / -0.173 / -0.172 / -0.066 |
+| Model cutoff against transistors (model), % | at most 3 | 0.78 / 0.65 / 1.06 / 1.23 / 0.98 | 0.07 / 0.31 / 0.38 / 0.12 / 0.21 | 0.22 / 0.22 / 0.20 / 0.18 / 0.27 | 0.22 / 0.27 / 0.29 / 0.56 / 0.12 |
 
 The 1 MHz responses switch 1.2 pF between the summing nodes (CS in
 cf_rcnet), which lowers the loop's feedback factor from 0.47 to 0.39 and
 its crossover from 33.9 to 27.9 MHz at tt. Without it the 1 MHz second-order
 response had 52.0 degrees at fast and 50.2 at ss_bcs_hot, because its doubled
 R3 gives the loop less phase lead. The datasheet gives the reasons for this
-choice. The thinnest row is now the 2 MHz third-order noise at ff_wcs_hot,
-114.5 uVrms against 120, where R3's noise returns through the smaller C2 and
-the trim picks the smallest capacitors.
+choice. The thinnest rows are the 2 MHz third-order noise at ff_wcs_hot,
+113.3 uVrms against 120, where R3's noise returns through the smaller C2 and
+the trim picks the smallest capacitors, and Q at 1 MHz at fast and
+ss_bcs_hot, 0.699 against a floor of 0.693.
+
+With the leaves drawn, the cutoff at 27 C is not within 1% of the schematic
+leaves' figure (CI on f4fe143) in every cell. Where the trim picks the same
+code it moved by -1.2 to +0.6%, the worst the 1 MHz third-order response at
+tt (1.024 to 1.012 MHz). At fast, ss_bcs_hot and in the 2 MHz third-order
+response at slow the trim now picks another code
+than before, because C1's fixed part was made 7% smaller to
+bring Q back (see the design failures), and the cutoff moves by about one
+trim step (1.954 to 2.051 MHz at fast in the default response). Every cutoff
+stays within 3.8% of nominal, and doc/records.rst has the comparison cell by
+cell.
 
 The two views of cf_seq agree in `signoff/cf_views.toml`. At tt in the 2 MHz
 third-order response at code 6, with en half a clock period from the counted
 clk edges, the enable, cmrst and ready edges of the co-simulated RTL lie
 within 0.76 ns of the transistor cells' (row at most 2 ns), and the
-differential outputs differ by 0.108%, 0.068% and 0.054% of final 4, 8 and
+differential outputs differ by 0.124%, 0.065% and 0.058% of final 4, 8 and
 16 cycles after cmrst falls (rows at most 0.5%).
 
 The drawn op-amp alone (`signoff/cf_opamp.toml`, Magic's netlist with every
@@ -185,15 +197,17 @@ beside them:
 | `signoff/cf_opamp.toml`, `cf_rcnet.toml`, `cf_c1bank.toml`, `cf_c2bank.toml`, `cf_order.toml` | Each drawn leaf alone, with DRC, LVS and its row on its extracted netlist (the op-amp's margin, the others' trimmed cutoff), one after another | 1 |
 | `signoff/cruisefilter.toml` | Every row of the specification and the rows of the modes, at five corners | the rest |
 
-The views run is the longest single run (about 14 minutes on a free core),
-so it starts first. `.ci/run` on a clean clone of f4fe143 with an empty HOME
-took 15 min 45 s on 8 cores, and the views run ended it: the build took
-about a minute, the macro's configuration 13 min (its rows 681 s and its
-four faults 98 s), and the views run 14 min 37 s beside it. The unit tests ran
-beside them. With cf_seq's RTL co-simulated, a wake or function run takes 30
-to 95 s, and the trim search bisects the bank in four or five analyses
-instead of eight. By the CPU time of this run a 2-core machine would need about
-an hour (not tried).
+The views run is the longest single run (about 23 minutes on one core with
+the leaves drawn), so it starts first. `.ci/run` on a clean clone of e4a4c00
+with an empty HOME took 24 min 26 s on 8 cores, and the views run ended it:
+the build took about a minute, the macro's configuration 22 min (its rows
+1,194 s and its four faults 128 s), the five leaf configurations 13 min one
+after another on one core (each 2 to 3 min, DRC about 30 s of that), and the
+views run 23 min 9 s beside them. The unit tests ran beside them. Drawn
+leaves made the runs slower: the macro's rows took 681 s with schematic
+leaves, and a wake or function run now takes 60 to 160 s. By the CPU time of
+this run (160 CPU-minutes) a 2-core machine would need well over an hour (not
+tried).
 
 `make sim` runs the wake and function benches at tt in every response, eight
 runs side by side on the co-simulated macro, and says so. It prints a line as
