@@ -16,7 +16,12 @@ Every figure here names the bench of ``signoff/cruisefilter.toml`` that made
 it and its view: the extracted leaves or a schematic, the real-number
 model, or cf_seq as RTL, synthesised or routed netlist. Every filter and
 macro run simulates all five analog leaves as drawn and extracted, with the
-wiring between them still estimated in spice/cf_filter.spice. The wake and
+wiring between them still estimated in spice/cf_filter.spice. The results
+tables, the layout section and the coupling table are of the drawn leaves.
+The sections on noise by device, the real-number model's parameters, the
+wake-up timing and the plots were made with the passive leaves as
+schematics and were not rerun, so their figures differ from the tables by a
+few per cent. The wake and
 function benches co-simulate cf_seq's RTL, and the idle and active benches
 simulate its routed netlist as transistors. The runs
 are ``signoff sim signoff/cruisefilter.toml BENCH --corner CORNER`` of each
@@ -541,8 +546,8 @@ writes them. The wiring between the leaves is the estimate in
 spice/cf_filter.spice until the core is assembled. The wake
 and function benches co-simulate cf_seq's RTL, and the idle and active
 benches simulate its routed netlist as kit transistor cells. Each figure
-comes from ``signoff run signoff/cruisefilter.toml`` on this commit, the run
-that CI makes, with each bench at each corner after its own trim search at
+comes from ``signoff run signoff/cruisefilter.toml`` in CI on a clean clone
+of e4a4c00 (later commits change documents only), with each bench at each corner after its own trim search at
 27 C and 1.2 V. Beside the locked corners the configuration has two
 crossings of the specification's ranges: ss_bcs_hot (ss devices, bcs rppd
 and cap_cmim, 1.14 V, 85 C) and ff_wcs_hot (ff devices, wcs rppd and
@@ -562,60 +567,60 @@ order low) holds every row of the specification:
      - ff_wcs_hot
    * - Output noise, 1 kHz to 2 MHz (noise), uVrms
      - <= 120
-     - 61.3
-     - 58.6
-     - 64.2
-     - 64.5
-     - 71.1
+     - 60.8
+     - 58.2
+     - 64.0
+     - 64.3
+     - 70.4
    * - Cutoff at -20, 27, 85 C (cutoff), MHz
      - 1.84 to 2.16
-     - 2.009, 1.995, 1.972
-     - 2.062, 2.048, 2.026
-     - 1.968, 1.954, 1.932
-     - 1.963, 1.950, 1.928
-     - 2.066, 2.051, 2.028
+     - 2.001, 1.991, 1.974
+     - 2.071, 2.061, 2.043
+     - 2.061, 2.051, 2.034
+     - 2.057, 2.047, 2.031
+     - 2.075, 2.064, 2.046
    * - Trim code
      -  
      - 3
      - 0
-     - 7
-     - 7
+     - 6
+     - 6
      - 0
    * - Fitted Q (shape)
      - 0.707 +- 2%
-     - 0.707
-     - 0.710
-     - 0.705
-     - 0.705
-     - 0.716
+     - 0.702
+     - 0.706
+     - 0.703
+     - 0.703
+     - 0.712
    * - HD3, 200 kHz, 0.6 Vpp out (hd3), dBc
      - <= -60
      - -102.3
-     - -108.0
-     - -96.3
-     - -97.8
-     - -95.4
+     - -107.8
+     - -96.6
+     - -98.0
+     - -95.7
    * - Differential phase margin (stability), deg
      - >= 50
-     - 64.1
-     - 68.7
-     - 57.3
-     - 55.9
-     - 70.2
+     - 63.4
+     - 68.2
+     - 57.9
+     - 56.5
+     - 69.7
    * - Common-mode phase margin (stability), deg
      - >= 50
-     - 66.7
-     - 67.7
-     - 65.3
-     - 64.6
-     - 68.9
+     - 70.7
+     - 71.5
+     - 69.0
+     - 67.5
+     - 72.7
    * - Start-up from either rail (startup), us
      - <= 1
-     - 0.131
+     - 0.133
      - 0.215
-     - 0.131
-     - 0.138
-     - 0.243
+     - 0.136
+     - 0.137
+     - 0.245
    * - Enable to ready (wake), us
      - <= 1.5
      - 1.341
@@ -626,17 +631,17 @@ order low) holds every row of the specification:
    * - Output error at ready (wake), %
      - <= 1
      - 0.018
-     - 0.036
-     - 0.010
+     - 0.035
      - 0.009
+     - 0.008
      - 0.038
    * - Gain at 400 kHz after wake-up (function), dB
      - +-0.5
-     - -0.014
-     - 0.064
      - -0.106
-     - -0.101
-     - 0.077
+     - -0.028
+     - -0.191
+     - -0.185
+     - -0.019
    * - Power-down current (idle), uA
      - <= 1 at fast
      - 0.025
@@ -653,11 +658,11 @@ order low) holds every row of the specification:
      -  
    * - Model cutoff against transistors (model), %
      - <= 3
-     - 0.24
-     - 0.04
-     - 0.50
-     - 0.66
-     - 0.37
+     - 0.78
+     - 0.65
+     - 1.06
+     - 1.23
+     - 0.98
 
 The power-down row is the specification's at fast. The other corners'
 figures come from the same bench through a stretch row that gates nothing.
@@ -677,58 +682,58 @@ ff_wcs_hot. Every response wakes on the macro at every corner.
      - 1 MHz, 3rd order
    * - Output noise, 1 kHz to the cutoff (noise), uVrms
      - at most 120
-     - 61.3 / 58.6 / 64.2 / 64.5 / 71.1
-     - 96.9 / 93.4 / 102.9 / 103.4 / 114.5
-     - 60.2 / 58.0 / 62.6 / 62.8 / 70.0
-     - 94.7 / 92.3 / 99.5 / 99.9 / 112.4
+     - 60.8 / 58.2 / 64.0 / 64.3 / 70.4
+     - 96.3 / 90.9 / 101.0 / 101.5 / 113.3
+     - 59.6 / 57.5 / 62.3 / 62.5 / 69.2
+     - 94.0 / 91.4 / 99.0 / 99.4 / 111.0
    * - Cutoff at 27 C (cutoff), MHz
      - nominal within 8%
-     - 1.995 / 2.048 / 1.954 / 1.950 / 2.051
-     - 2.019 / 1.920 / 1.966 / 1.954 / 1.931
-     - 1.001 / 1.030 / 0.978 / 0.978 / 1.031
-     - 1.024 / 0.977 / 0.997 / 0.994 / 0.979
+     - 1.991 / 2.061 / 2.051 / 2.047 / 2.064
+     - 2.002 / 2.074 / 2.046 / 2.033 / 1.924
+     - 0.998 / 1.035 / 1.025 / 1.025 / 1.036
+     - 1.012 / 0.970 / 0.979 / 0.976 / 0.972
    * - Cutoff over -20 to 85 C at every corner (cutoff), MHz
      - nominal within 8%
-     - 1.928 to 2.066
-     - 1.897 to 2.034
-     - 0.967 to 1.038
-     - 0.966 to 1.031
+     - 1.974 to 2.075
+     - 1.906 to 2.086
+     - 0.989 to 1.041
+     - 0.962 to 1.017
    * - Fitted Q (shape)
      - 0.693 to 0.721
-     - 0.707 / 0.710 / 0.705 / 0.705 / 0.716
+     - 0.702 / 0.706 / 0.703 / 0.703 / 0.712
      -  
-     - 0.707 / 0.714 / 0.702 / 0.702 / 0.717
+     - 0.701 / 0.709 / 0.699 / 0.699 / 0.712
      -  
    * - Largest departure from the ideal, 0.1 fc to fc (shape3), dB
      - at most 0.5
      -  
-     - 0.16 / 0.15 / 0.12 / 0.12 / 0.26
+     - 0.10 / 0.14 / 0.09 / 0.09 / 0.20
      -  
-     - 0.08 / 0.10 / 0.03 / 0.03 / 0.16
+     - 0.01 / 0.03 / 0.04 / 0.04 / 0.09
    * - Attenuation at 10 fc (shape3), dB
      - at least 57
      -  
-     - 60.0 / 60.3 / 59.1 / 58.6 / 60.5
+     - 59.8 / 60.5 / 59.1 / 58.5 / 60.4
      -  
-     - 60.5 / 60.9 / 59.8 / 59.8 / 61.0
+     - 60.3 / 60.7 / 59.7 / 59.6 / 60.8
    * - HD3, fc/10, 0.6 Vpp out (hd3), dBc
      - at most -60
-     - -102.3 / -108.0 / -96.3 / -97.8 / -95.4
-     - -99.6 / -87.8 / -95.5 / -93.1 / -94.7
-     - -103.5 / -104.3 / -99.6 / -99.3 / -98.8
-     - -102.0 / -94.3 / -98.2 / -96.8 / -97.4
+     - -102.3 / -107.8 / -96.6 / -98.0 / -95.7
+     - -99.4 / -88.7 / -95.8 / -93.3 / -95.0
+     - -103.8 / -104.6 / -100.1 / -99.7 / -99.2
+     - -102.1 / -94.1 / -98.5 / -96.8 / -97.8
    * - Differential phase margin (stability), deg
      - at least 50
-     - 64.1 / 68.7 / 57.3 / 55.9 / 70.2
-     - 79.9 / 84.2 / 72.2 / 70.7 / 84.0
-     - 68.2 / 75.9 / 58.7 / 58.2 / 73.9
-     - 82.1 / 89.6 / 72.6 / 72.3 / 85.1
+     - 63.4 / 68.2 / 57.9 / 56.5 / 69.7
+     - 79.0 / 85.7 / 72.8 / 71.4 / 83.3
+     - 67.5 / 75.3 / 59.3 / 58.8 / 73.2
+     - 81.2 / 88.7 / 71.7 / 71.5 / 84.3
    * - Common-mode phase margin (stability), deg
      - at least 50
-     - 66.7 / 67.7 / 65.3 / 64.6 / 68.9
-     - 64.7 / 65.8 / 63.3 / 63.3 / 66.8
-     - 65.3 / 66.5 / 64.1 / 63.2 / 67.6
-     - 63.0 / 64.3 / 61.7 / 61.5 / 65.5
+     - 70.7 / 71.5 / 69.0 / 67.5 / 72.7
+     - 69.9 / 71.1 / 66.9 / 65.9 / 72.1
+     - 69.8 / 70.3 / 68.1 / 66.3 / 71.5
+     - 67.7 / 69.7 / 62.5 / 61.9 / 70.3
    * - Enable to ready on the macro (wake), us
      - 1.5 (2 MHz), 2.5 (1 MHz)
      - 1.341 at every corner
@@ -737,22 +742,22 @@ ff_wcs_hot. Every response wakes on the macro at every corner.
      - 2.241 at every corner
    * - Output error at ready on the macro (wake), %
      - at most 1
-     - 0.018 / 0.036 / 0.010 / 0.009 / 0.038
-     - 0.191 / 0.123 / 0.145 / 0.132 / 0.064
-     - 0.245 / 0.199 / 0.205 / 0.199 / 0.301
-     - 0.091 / 0.201 / 0.205 / 0.201 / 0.386
+     - 0.018 / 0.035 / 0.009 / 0.008 / 0.038
+     - 0.178 / 0.120 / 0.190 / 0.170 / 0.079
+     - 0.217 / 0.191 / 0.218 / 0.206 / 0.279
+     - 0.097 / 0.192 / 0.210 / 0.205 / 0.348
    * - Gain after wake-up at fc/5 (function), dB
      - within 0.5
-     - -0.014 / 0.064 / -0.106 / -0.101 / 0.077
-     - 0.009 / 0.085 / -0.085 / -0.079 / 0.108
-     - -0.018 / 0.030 / -0.073 / -0.073 / 0.039
-     - -0.002 / 0.042 / -0.058 / -0.057 / 0.055
+     - -0.106 / -0.028 / -0.191 / -0.185 / -0.019
+     - -0.086 / -0.010 / -0.176 / -0.170 / 0.005
+     - -0.129 / -0.081 / -0.179 / -0.178 / -0.075
+     - -0.117 / -0.076 / -0.173 / -0.172 / -0.066
    * - Model cutoff against transistors (model), %
      - at most 3
-     - 0.24 / 0.04 / 0.50 / 0.66 / 0.37
-     - 0.52 / 1.00 / 0.16 / 0.41 / 0.40
-     - 0.07 / 0.09 / 0.05 / 0.07 / 0.05
-     - 0.52 / 0.61 / 0.55 / 0.80 / 0.49
+     - 0.78 / 0.65 / 1.06 / 1.23 / 0.98
+     - 0.07 / 0.31 / 0.38 / 0.12 / 0.21
+     - 0.22 / 0.22 / 0.20 / 0.18 / 0.27
+     - 0.22 / 0.27 / 0.29 / 0.56 / 0.12
 
 The sequencer's rows hold at one corner, since no process corner bears on
 a logic simulator or on the flow's own slow and fast Liberty:
@@ -784,16 +789,16 @@ rising half a clock period from the clk edges that the flops count:
      - 0.76 (co-simulated view early)
    * - Output difference 4 cycles after cmrst falls, % of final
      - at most 0.5
-     - 0.108
+     - 0.124
    * - Output difference 8 cycles after cmrst falls, % of final
      - at most 0.5
-     - 0.068
+     - 0.065
    * - Output difference 16 cycles after cmrst falls, % of final
      - at most 0.5
-     - 0.054
+     - 0.058
 
-Over 8 mismatch samples at tt the cutoff stays within 1.992 to 1.995 MHz and
-HD3 below -101.9 dBc. Asleep at fast the input source delivers 0.013 uA
+Over 8 mismatch samples at tt the cutoff stays within 1.983 to 1.986 MHz and
+HD3 below -102.0 dBc. Asleep at fast the input source delivers 0.013 uA
 into the filter (idle bench). Before the modes were added, the same benches with the
 schematic op-amp (``--schematic``) gave pm_dm of 65.1, 70.0 and 58.2 degrees
 against 63.9, 68.7 and 57.2 on the extracted one, so the layout costs about
