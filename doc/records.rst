@@ -479,3 +479,143 @@ stability bench over 8 mismatch samples at fast gave pm_dm of 57.29 to 57.53
 degrees in the default response. The whole target took 194 s with four
 runs at a time.
 
+The drawn passive leaves
+------------------------
+
+These runs simulate all five leaves as drawn and extracted (the network as
+the netlist of ``make extract``, the op-amp with its fingers merged), with
+C1's fixed part at 45.80 um, on commit e4a4c00 or its documents. One run's
+deck shows it: in CI on e4a4c00,
+``build/signoff/cruisefilter/spec/noise/tt/cells.spice`` holds cf_rcnet
+"extracted by the project" (348 devices, 4,498 capacitors, none of the
+network's 268 resistor-body nets), cf_c1bank, cf_c2bank and cf_order
+"extracted by Magic", and cf_opamp "extracted by the project".
+
+``make crossings JOBS=7`` (7 min 50 s) gave pm_dm in degrees, pm_cm in
+parentheses, at the four crossings in every response:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - 2 MHz, 2nd order
+     - 2 MHz, 3rd order
+     - 1 MHz, 2nd order
+     - 1 MHz, 3rd order
+   * - ss, bcs passives, 1.14 V, -20 C
+     - 57.3 (67.6)
+     - 72.4 (65.9)
+     - 61.3 (66.4)
+     - 74.5 (60.9)
+   * - ff, bcs passives, 1.14 V, 85 C
+     - 57.9 (68.7)
+     - 72.8 (66.8)
+     - 59.9 (67.7)
+     - 72.3 (62.5)
+   * - ff, wcs passives, 1.26 V, 85 C
+     - 69.7 (72.7)
+     - 83.3 (72.1)
+     - 73.2 (71.5)
+     - 84.3 (70.3)
+   * - ss, wcs passives, 1.14 V, 85 C
+     - 68.2 (71.4)
+     - 84.1 (70.9)
+     - 72.8 (70.1)
+     - 84.6 (69.2)
+
+Every crossing keeps at least 57.3 degrees of differential margin against
+the 53 that the design aims for (56.7 with the schematic leaves). The same
+target gave the trimmed cutoff at 27 C in MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - 2 MHz, 2nd order
+     - 2 MHz, 3rd order
+     - 1 MHz, 2nd order
+     - 1 MHz, 3rd order
+   * - ss, bcs passives, 1.14 V, -20 C
+     - 2.057
+     - 2.043
+     - 1.030
+     - 0.981
+   * - ff, bcs passives, 1.14 V, 85 C
+     - 2.032
+     - 2.023
+     - 1.016
+     - 0.970
+   * - ff, wcs passives, 1.26 V, 85 C
+     - 2.046
+     - 1.906
+     - 1.027
+     - 0.964
+   * - ss, wcs passives, 1.14 V, 85 C
+     - 2.043
+     - 2.054
+     - 1.026
+     - 0.962
+
+Every one is within 4.7% of nominal. The wake-up at the cold and hot
+crossings gave ready at 1.341 us with 0.006% and 0.009% error on the
+co-simulated macro, the noise was 52.9, 64.0 and 70.4 uVrms, and the op-amp
+had 54.9 to 85.5 MHz of GBW with 62.7 to 65.6 dB of gain. The stability
+bench over 8 mismatch samples at fast gave pm_dm of 57.87 to 57.98 degrees
+(pm_cm 68.75 to 69.24) in the default response, and in the 1 MHz
+second-order response (``signoff sim signoff/cruisefilter.toml stability
+--corner fast --samples 8 --at bw=1``, now in ``make crossings``) 59.23 to
+59.41 degrees (pm_cm 67.85 to 68.30).
+
+The shape fits at every corner (``signoff sim signoff/cruisefilter.toml
+shape shape3 --samples 0``, 31 s) gave Q of 0.702 / 0.706 / 0.703 / 0.703 /
+0.712 in the default response and 0.701 / 0.709 / 0.699 / 0.699 / 0.712 at
+1 MHz (tt / slow / fast / ss_bcs_hot / ff_wcs_hot). The third-order
+responses depart from the ideal by at most 0.20 dB (2 MHz) and 0.09 dB
+(1 MHz) from 0.1 fc to fc, with 58.5 to 60.8 dB at 10 fc. Before C1's fixed
+part was shortened, the same run gave Q of 0.718 to 0.736, which missed the
+row at slow and ff_wcs_hot (design failures).
+
+The cutoff at 27 C in CI, schematic leaves (f4fe143) against drawn leaves
+(e4a4c00), with the change and the code the trim picks now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Response
+     - tt
+     - slow
+     - fast
+     - ss_bcs_hot
+     - ff_wcs_hot
+   * - 2 MHz, 2nd order
+     - 1.995 / 1.991 (-0.2%, code 3)
+     - 2.048 / 2.061 (+0.6%, code 0)
+     - 1.954 / 2.051 (+5.0%, code 6)
+     - 1.950 / 2.047 (+5.0%, code 6)
+     - 2.051 / 2.064 (+0.6%, code 0)
+   * - 2 MHz, 3rd order
+     - 2.019 / 2.002 (-0.9%, code 3)
+     - 1.920 / 2.074 (+8.0%, code 0)
+     - 1.966 / 2.046 (+4.0%, code 6)
+     - 1.954 / 2.033 (+4.0%, code 6)
+     - 1.931 / 1.924 (-0.4%, code 1)
+   * - 1 MHz, 2nd order
+     - 1.001 / 0.998 (-0.3%, code 3)
+     - 1.030 / 1.035 (+0.5%, code 0)
+     - 0.978 / 1.025 (+4.8%, code 6)
+     - 0.978 / 1.025 (+4.8%, code 6)
+     - 1.031 / 1.036 (+0.5%, code 0)
+   * - 1 MHz, 3rd order
+     - 1.024 / 1.012 (-1.2%, code 3)
+     - 0.977 / 0.970 (-0.8%, code 1)
+     - 0.997 / 0.979 (-1.8%, code 7)
+     - 0.994 / 0.976 (-1.8%, code 7)
+     - 0.979 / 0.972 (-0.7%, code 1)
+
+Where the code is known to be unchanged (code 3 at tt in every response,
+and codes 0 at slow and ff_wcs_hot in the default response, whose codes were
+3 / 0 / 7 / 7 / 0) the cutoff moved by -1.2 to +0.6%, so the 1% aim is missed
+in the third-order responses at tt. The default response at fast and
+ss_bcs_hot moved by one trim step (+5.0%, code 7 to 6), because C1's fixed
+part is 7% smaller. The earlier codes of the other responses were not
+recorded, so their larger changes are not split into code and drawing.

@@ -136,9 +136,10 @@ the trim picks the smallest capacitors, and Q at 1 MHz at fast and
 ss_bcs_hot, 0.699 against a floor of 0.693.
 
 With the leaves drawn, the cutoff at 27 C is not within 1% of the schematic
-leaves' figure (CI on f4fe143) in every cell. Where the trim picks the same
-code it moved by -1.2 to +0.6%, the worst the 1 MHz third-order response at
-tt (1.024 to 1.012 MHz). At fast, ss_bcs_hot and in the 2 MHz third-order
+leaves' figure (CI on f4fe143) in every cell. Where the code is known to be
+unchanged (tt in every response, and slow and ff_wcs_hot in the default
+response) it moved by -1.2 to +0.6%, the worst the 1 MHz third-order
+response at tt (1.024 to 1.012 MHz). At fast, ss_bcs_hot and in the 2 MHz third-order
 response at slow the trim now picks another code
 than before, because C1's fixed part was made 7% smaller to
 bring Q back (see the design failures), and the cutoff moves by about one
