@@ -96,15 +96,16 @@ Filter
 The half circuit has R1 from the input to node A, R2 from A to the opposite
 output, R3 from A to the summing node, C1 at A and C2 from the summing node to
 the opposite output. The gain is R2/R1 and w0^2 = 1/(R2 R3 C1 C2). The cmref
-divider (100 kohm per side from the input pins) loads the 1 kohm source by
-1%, so with an ideal op-amp C1/C2 would be 4.02 rather than 4, with R3/R2 at
-0.5. The op-amp's finite GBW adds phase in the loop and lifts Q from 0.707
-to 0.735, so C1/C2 was drawn at 3.63 (18.26 pF against 5.03 pF per side at
-nominal) on the schematic leaves. Q goes as the square root of C1/C2, and
-the product C1 C2 was set so that code 3 lands on 2.0 MHz at tt. The drawn
-leaves add capacitance at node A, so C1's fixed part now gives up 0.52 pF
-floating (C1/C2 of 3.43 at code 3, counting drawn capacitors alone). R1 is tapped at node M, about 40% of
-the way from the input, where the third-order capacitor C3 hangs.
+divider (100 kohm per side from the input pins) loads the 1 kohm source by 1%,
+so with an ideal op-amp C1/C2 would be 4.02 rather than 4, with R3/R2 at 0.5.
+The op-amp's finite GBW adds phase in the loop and lifts Q from 0.707 to
+0.735, so C1/C2 was drawn at 3.63 (18.26 pF against 5.03 pF per side at
+nominal) on the schematic leaves. Q goes as the square root of C1/C2, and the
+product C1 C2 was set so that code 3 lands on 2.0 MHz at tt. The drawn leaves
+add capacitance at node A, so C1's fixed part now gives up 0.52 pF floating
+(C1/C2 of 3.43 at code 3, counting drawn capacitors alone). R1 is tapped at
+node M, about 40% of the way from the input, where the third-order capacitor
+C3 hangs.
 
 Every resistor is two parallel strings of equal rppd segments (6.97 um long,
 2 um wide, 0.938 kohm at tt), so every ratio of the section is a ratio of
@@ -444,7 +445,7 @@ they pass a signal net.
    * - cf_rcnet
      - 178.0 x 93.15
      - 16,581
-     - 8,898
+     - 8,568
    * - cf_c1bank
      - 127.72 x 126.52
      - 16,159
