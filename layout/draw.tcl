@@ -83,6 +83,52 @@ layout.write(sys.argv[1])
 }
 }
 
+proc metal_box {layer x y half_w half_h} {
+    rect $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+}
+
+# Dummy MIM strips on vss around an array whose unit Metal5 fills 0 0 to
+# width height. The side strips tie their top plate into the gap, where the
+# outer units' TopMetal1 is trimmed back, and the top and bottom strips stop
+# short of the corners to tie theirs past the west end.
+proc dummy_ring {width height gap_x gap_y strip} {
+    set x0 [expr {-$gap_x - $strip}]
+    set y0 [expr {-$gap_y - $strip}]
+    set x1 [expr {$width - $x0}]
+    set y1 [expr {$height - $y0}]
+    set edge_x [expr {0.6 - $gap_x}]
+    set edge_y [expr {0.6 - $gap_y}]
+
+    # bottom plates, one Metal5 ring
+    rect metal5 $x0 $y0 $x1 [expr {$edge_y + 0.6}]
+    rect metal5 $x0 [expr {$height - $edge_y - 0.6}] $x1 $y1
+    rect metal5 $x0 $y0 [expr {$edge_x + 0.6}] $y1
+    rect metal5 [expr {$width - $edge_x - 0.6}] $y0 $x1 $y1
+
+    # The generator clamps w and l to 30 um, so each strip raises its own limit.
+    set length [expr {$height - 1.2}]
+    set ym [expr {$height / 2.0}]
+    set sides [list [expr {$edge_x - $strip / 2.0}] $edge_x 1 \
+                   [expr {$width - $edge_x + $strip / 2.0}] [expr {$width - $edge_x}] -1]
+    foreach {xc x_edge toward} $sides {
+        place cap_cmim [list w $strip l $length lmax [expr {ceil($length)}]] $xc $ym
+        set vx [expr {$x_edge + $toward * 0.4}]
+        set reach [expr {$x_edge + $toward * 0.71}]
+        rect metal5 [expr {min($x_edge, $reach)}] [expr {$ym - 0.31}] [expr {max($x_edge, $reach)}] [expr {$ym + 0.31}]
+        metal_box via5 $vx $ym 0.31 0.31
+        set reach [expr {$x_edge + $toward * 1.03}]
+        rect metal6 [expr {min($xc, $reach)}] [expr {$ym - 0.82}] [expr {max($xc, $reach)}] [expr {$ym + 0.82}]
+    }
+
+    set length [expr {$x1 - $x0 - 2.06}]
+    set x_end [expr {$x0 + 1.03}]
+    foreach yc [list [expr {$edge_y - $strip / 2.0}] [expr {$height - $edge_y + $strip / 2.0}]] {
+        place cap_cmim [list w $length l $strip wmax [expr {ceil($length)}]] [expr {$width / 2.0}] $yc
+        metal_box via5 [expr {$x_end - 0.4}] $yc 0.31 0.31
+        rect metal6 $x0 [expr {$yc - 0.82}] [expr {$x_end + 1.0}] [expr {$yc + 0.82}]
+    }
+}
+
 # A leaf draws in a folder of its own, so scripts can run side by side.
 # Old views are removed first, because Magic would load a saved cell
 # instead of starting it empty.
