@@ -42,7 +42,7 @@ test: all test-seq flow-test logic-test model-test
 	python3 tests/ground_couplings_test.py
 	$(MAKE) --no-print-directory coupling
 
-# The views run holds cf_seq as transistor cells for 14 minutes on one core,
+# The views run holds cf_seq as transistor cells for 23 minutes on one core,
 # so it starts first on a core of its own. The leaves' short configurations
 # run one after another beside it, and the macro's configuration takes the
 # other cores.

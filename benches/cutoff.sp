@@ -2,12 +2,7 @@ cruisefilter cutoff after trim
 .param code=3 bw=0 order=0 vin_dc=0 vin_peak=0 fin=200k
 .include benches/inc/filter.inc
 
-* the leaves, for a configuration that lists only one of them (the op-amp as drawn)
-.include $ROOT/build/netlist/cf_rcnet.spice
-.include $ROOT/build/netlist/cf_c1bank.spice
-.include $ROOT/build/netlist/cf_c2bank.spice
-.include $ROOT/build/netlist/cf_order.spice
-.include $ROOT/build/extracted/cf_opamp_merged.spice
+.include benches/inc/leaves.inc
 
 .control
 set num_threads=1

@@ -5,11 +5,7 @@ cruisefilter loop stability with the network and 2 pF loads in place
 .param code=3 bw=0 order=0 vin_dc=0 vin_peak=0 fin=200k
 .include benches/inc/drive.inc
 
-* the other leaves, for a configuration that lists only the op-amp
-.include $ROOT/build/netlist/cf_rcnet.spice
-.include $ROOT/build/netlist/cf_c1bank.spice
-.include $ROOT/build/netlist/cf_c2bank.spice
-.include $ROOT/build/netlist/cf_order.spice
+.include benches/inc/leaves.inc
 
 .include benches/inc/network.inc
 xamp vdd 0 sump sumn xoutp xoutn outp outn cmref s1x s1y iref en cmrst cf_opamp
