@@ -199,15 +199,17 @@ beside them:
 | `signoff/cruisefilter.toml` | Every row of the specification and the rows of the modes, at five corners | the rest |
 
 The views run is the longest single run (about 23 minutes on one core with
-the leaves drawn), so it starts first. `.ci/run` on a clean clone of e4a4c00
-with an empty HOME took 24 min 26 s on 8 cores, and the views run ended it:
-the build took about a minute, the macro's configuration 22 min (its rows
-1,194 s and its four faults 128 s), the five leaf configurations 13 min one
+the leaves drawn), so it starts first. `.ci/run` on a clean clone of 0800e70
+with an empty HOME took 24 min 32 s on 8 cores, and the views run ended it:
+the build took about a minute, the macro's configuration 23 min (its rows
+1,226 s and its four faults 133 s), the five leaf configurations 13 min one
 after another on one core (each 2 to 3 min, DRC about 30 s of that), and the
-views run 23 min 9 s beside them. The unit tests ran beside them. Drawn
+views run 23 min 21 s beside them. The figures in the tables are from the
+same run on e4a4c00 (24 min 26 s), whose circuits and benches 0800e70
+keeps. The unit tests ran beside them. Drawn
 leaves made the runs slower: the macro's rows took 681 s with schematic
 leaves, and a wake or function run now takes 60 to 160 s. By the CPU time of
-this run (160 CPU-minutes) a 2-core machine would need well over an hour (not
+this run (164 CPU-minutes) a 2-core machine would need well over an hour (not
 tried).
 
 `make sim` runs the wake and function benches at tt in every response, eight
